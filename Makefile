@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Layouts, netlists, tests and sign-off of willow
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+JOBS    ?= 2
+KITS    := sky130 sg13g2
+CONFIGS := primitives_sky130 primitives_sg13g2
+DEPS    := build/.deps
+
+.PHONY: all layouts benches signoff test clean
+
+all: signoff
+
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# every cell is drawn in its own empty run folder under build/KIT/run
+layouts: $(DEPS)
+	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --jobs $(JOBS)
+
+# the bench decks are generated and committed; this rewrites them
+benches: $(DEPS)
+	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --bench-only
+
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run signoff/$$config.toml || status=1; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+test: layouts
+	$(PYTHON) -m pytest -q
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# willow/catalog.py
+# Primitive cells built and signed off on each kit
+# ------------------------------------------------------------------------------
+
+from .kits import get_kit
+from .primitives.diff_pair import DiffPair
+from .primitives.guard_ring import GuardRing
+from .primitives.mirror import Mirror
+
+
+# Mirror sizes: name, polarity, finger width, length, ratio, reference units,
+# and the input current of the primitives bench (uA).
+MIRRORS = [
+    ("mirror_n_w2_l1_x1",   "n", 2000, 1000, 1, 1, 10),
+    ("mirror_n_w4_l2_x2",   "n", 4000, 2000, 2, 1, 10),
+    ("mirror_n_w1_l0p5_x4", "n", 1000,  500, 4, 2, 10),
+    ("mirror_p_w2_l1_x1",   "p", 2000, 1000, 1, 1, 5),
+    ("mirror_p_w4_l2_x2",   "p", 4000, 2000, 2, 1, 5),
+    ("mirror_p_w1_l0p5_x4", "p", 1000,  500, 4, 2, 5),
+]
+
+# Pair sizes: name, finger width, length, units per side.
+PAIRS = [
+    ("pair_w2_l1_u2",   2000, 1000, 2),
+    ("pair_w4_l1_u4",   4000, 1000, 4),
+    ("pair_w1_l2_u2",   1000, 2000, 2),
+]
+
+# Guard rings: name, kind, outer width and height (nm).
+RINGS = [
+    ("ring_p_10x10",   "p",   10000, 10000),
+    ("ring_p_16x8",    "p",   16000,  8000),
+    ("ring_p_24x12",   "p",   24000, 12000),
+    ("ring_n_10x10",   "n",   10000, 10000),
+    ("ring_n_16x8",    "n",   16000,  8000),
+    ("ring_n_24x12",   "n",   24000, 12000),
+    ("ring_dnw_16x16", "dnw", 16000, 16000),
+    ("ring_dnw_20x16", "dnw", 20000, 16000),
+    ("ring_dnw_28x20", "dnw", 28000, 20000),
+]
+
+
+def mirrors(kit):
+    kit = get_kit(kit)
+    return [Mirror(kit, name, polarity, w, l, ratio, units)
+            for name, polarity, w, l, ratio, units, _ in MIRRORS]
+
+
+def mirror_current_ua(name):
+    for row in MIRRORS:
+        if row[0] == name:
+            return row[6]
+    raise KeyError(name)
+
+
+def cells(kit):
+    kit = get_kit(kit)
+    out = mirrors(kit)
+    out += [DiffPair(kit, name, w, l, units) for name, w, l, units in PAIRS]
+    out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
+            if kind != "dnw" or kit.has_dnwell]
+    return out

@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# willow/kits/__init__.py
+# Per-kit device names, layers and layout rules
+# ------------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass, field
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    generator: str          # Magic gencell name
+    model: str              # SPICE subcircuit or model name
+    polarity: str           # "n" or "p"
+    min_w: int              # nm
+    min_l: int              # nm
+    max_w: int              # nm, widest single finger the generator is used for
+    params: str = ""        # extra gencell parameters
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    magicrc: str
+    grid: int
+    devices: dict
+    layers: dict
+    rules: dict
+    spice_unit: str         # suffix of w and l in SPICE ("" means micrometres)
+    spice_extra: str = ""   # extra instance parameters for every MOS line
+    m1_mag_types: tuple = ("metal1",)   # .mag layers that carry metal1
+    has_li: bool = False
+    has_dnwell: bool = False
+    notes: tuple = field(default_factory=tuple)
+
+    def device(self, kind):
+        if kind not in self.devices:
+            raise KitError(f"kit {self.name} has no device {kind!r}; it has {sorted(self.devices)}")
+        return self.devices[kind]
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"kit {self.name} has no layer {name!r}")
+        return self.layers[name]
+
+    def rule(self, name):
+        if name not in self.rules:
+            raise KitError(f"kit {self.name} has no rule {name!r}")
+        return self.rules[name]
+
+    def snap(self, value):
+        return (value + self.grid - 1) // self.grid * self.grid
+
+    def on_grid(self, value):
+        return value % self.grid == 0
+
+    def spice_length(self, nm):
+        um = nm / 1000.0
+        return f"{um:g}{self.spice_unit}"
+
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+# ------------------------------------------------------------------------------
+# SKY130
+# ------------------------------------------------------------------------------
+
+SKY130 = Kit(
+    name="sky130",
+    signoff_kit="sky130",
+    magicrc=f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc",
+    grid=5,
+    devices={
+        "nmos": Device("sky130::sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8",
+                       "n", min_w=420, min_l=150, max_w=20000,
+                       params="viasrc 100 viadrn 100 viagate 100"),
+        "pmos": Device("sky130::sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
+                       "p", min_w=420, min_l=350, max_w=20000,
+                       params="viasrc 100 viadrn 100 viagate 100"),
+    },
+    layers={
+        "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "li": "locali", "mcon": "viali",
+        "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
+        "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
+        "nwell": "nwell", "dnwell": "dnwell",
+    },
+    rules={
+        # wiring
+        "m1_width": 140, "m1_space": 140,
+        "m2_width": 140, "m2_space": 140,
+        "m3_width": 300, "m3_space": 300,
+        "via1_size": 260, "via1_m1_pad": 340, "via1_m2_pad": 380,
+        "via2_size": 280, "via2_m2_pad": 380, "via2_m3_pad": 420,
+        "track_width": 400, "track_space": 300,
+        "column_width": 440, "column_space": 320,
+        "stub_width": 230,
+        # devices in a row
+        "device_gap": 400, "row_margin": 600,
+        # tap rings
+        "tap_width": 500, "tap_contact": 170, "tap_li": 330, "tap_m1": 400,
+        "ring_to_device": 800,
+        "nwell_over_ntap": 180, "nwell_over_pdiff": 180,
+        # deep n-well pocket
+        "dnwell_min": 3000, "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
+        "dnwell_over_nwell_inner": 1030, "pocket_to_nwell": 800,
+    },
+    spice_unit="",
+    m1_mag_types=("metal1", "viali", "via1"),
+    has_li=True,
+    has_dnwell=True,
+)
+
+
+# ------------------------------------------------------------------------------
+# SG13G2
+# ------------------------------------------------------------------------------
+
+SG13G2 = Kit(
+    name="sg13g2",
+    signoff_kit="ihp-sg13g2",
+    magicrc=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc",
+    grid=5,
+    devices={
+        "nmos": Device("sg13g2::sg13_lv_nmos", "sg13_lv_nmos", "n",
+                       min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
+        "pmos": Device("sg13g2::sg13_lv_pmos", "sg13_lv_pmos", "p",
+                       min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
+    },
+    layers={
+        "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
+        "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
+        "nwell": "nwell",
+    },
+    rules={
+        "m1_width": 160, "m1_space": 180,
+        "m2_width": 200, "m2_space": 210,
+        "m3_width": 200, "m3_space": 210,
+        "via1_size": 200, "via1_m1_pad": 390, "via1_m2_pad": 390,
+        "via2_size": 200, "via2_m2_pad": 390, "via2_m3_pad": 390,
+        "track_width": 400, "track_space": 400,
+        "column_width": 440, "column_space": 400,
+        "stub_width": 260,
+        "device_gap": 500, "row_margin": 700,
+        "tap_width": 600, "tap_contact": 160, "tap_li": 0, "tap_m1": 460,
+        "ring_to_device": 900,
+        "nwell_over_ntap": 240, "nwell_over_pdiff": 310,
+    },
+    spice_unit="u",
+    m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),
+)
+
+
+KITS = {"sky130": SKY130, "sg13g2": SG13G2}
+
+
+def get_kit(name):
+    if isinstance(name, Kit):
+        return name
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; known kits are {', '.join(sorted(KITS))}")
+    return KITS[name]

@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------------------
+# willow/layout/probe.py
+# Terminal geometry of kit generator cells
+# ------------------------------------------------------------------------------
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .geometry import Rect, bounding
+from .runner import run_magic, MagicError
+
+LAMBDA_NM = 10   # one lambda on both kits; "magscale a b" makes a file's unit a/b lambda
+
+
+@dataclass(frozen=True)
+class DeviceShape:
+    """A generated device in its own coordinates, nm, origin at the bbox lower left."""
+    width: int
+    height: int
+    gate: Rect
+    terminals: tuple      # source/drain metal1 strips, left to right
+    diffusion: Rect
+
+    def to_json(self):
+        def r(rect):
+            return [rect.x0, rect.y0, rect.x1, rect.y1]
+        return {"width": self.width, "height": self.height, "gate": r(self.gate),
+                "terminals": [r(t) for t in self.terminals], "diffusion": r(self.diffusion)}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["width"], data["height"], Rect(*data["gate"]),
+                   tuple(Rect(*t) for t in data["terminals"]), Rect(*data["diffusion"]))
+
+
+def mag_unit(text):
+    match = re.search(r"^magscale (\d+) (\d+)", text, re.MULTILINE)
+    if not match:
+        return LAMBDA_NM
+    numerator, denominator = int(match.group(1)), int(match.group(2))
+    if (LAMBDA_NM * numerator) % denominator:
+        raise MagicError(f"magscale {numerator} {denominator} is off the nm grid")
+    return LAMBDA_NM * numerator // denominator
+
+
+def parse_mag(text):
+    """Layer name to list of Rect (nm) from a .mag file."""
+    unit = mag_unit(text)
+    layers = {}
+    current = None
+    for line in text.splitlines():
+        header = re.match(r"<< (\S+) >>", line)
+        if header:
+            current = header.group(1)
+            continue
+        if current and line.startswith("rect "):
+            x0, y0, x1, y1 = (int(v) * unit for v in line.split()[1:5])
+            layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
+    return layers
+
+
+def parse_use_box(text):
+    match = re.search(r"^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)", text, re.MULTILINE)
+    if not match:
+        raise MagicError("no instance box in the probe's parent cell")
+    return Rect(*(int(v) * mag_unit(text) for v in match.groups()))
+
+
+def components(rects):
+    groups = []
+    for rect in rects:
+        joined = [group for group in groups if any(rect.touches(other) for other in group)]
+        merged = [rect]
+        for group in joined:
+            merged += group
+            groups.remove(group)
+        groups.append(merged)
+    return [bounding(group) for group in groups]
+
+
+def shape_from_mag(device_text, box, polarity, m1_types=("metal1",)):
+    layers = parse_mag(device_text)
+    contact = "ndiffc" if polarity == "n" else "pdiffc"
+    diffusion_layers = ["ndiff", "nmos", "ndiffc"] if polarity == "n" else \
+        ["pdiff", "pmos", "pdiffc", "pmoslvt", "pfetlvt"]
+    metal = components([r for name in m1_types for r in layers.get(name, [])])
+    polycont = layers.get("polycont", [])
+    contacts = layers.get(contact, [])
+    gates = [m for m in metal if any(m.touches(p) for p in polycont)]
+    strips = [m for m in metal if any(m.touches(c) for c in contacts)]
+    if not gates or len(strips) < 2:
+        raise MagicError(f"probe found {len(gates)} gate and {len(strips)} terminal metal1 pieces")
+    diffusion = bounding(r for name in diffusion_layers for r in layers.get(name, []))
+    dx, dy = -box.x0, -box.y0
+    return DeviceShape(
+        width=box.width, height=box.height,
+        gate=bounding(gates).moved(dx, dy),
+        terminals=tuple(s.moved(dx, dy) for s in sorted(strips, key=lambda s: s.x0)),
+        diffusion=diffusion.moved(dx, dy),
+    )
+
+
+def probe(kit, kind, params, cache_dir):
+    """Generate one device alone and return its DeviceShape, cached by parameters."""
+    device = kit.device(kind)
+    words = " ".join(f"{key} {value}" for key, value in params.items())
+    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kind}_{words}_{device.params}")
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return DeviceShape.from_json(json.loads(cache.read_text()))
+    folder = Path(cache_dir) / key
+    script = "\n".join([
+        "load probe -silent",
+        "box 0 0 0 0",
+        f"magic::gencell {device.generator} dev {words} {device.params}".rstrip(),
+        "load probe",
+        "writeall force probe",
+        "foreach child [cellname list children probe] { writeall force $child }",
+        "puts \"PROBE-CHILD [cellname list children probe]\"",
+    ]) + "\n"
+    output = run_magic(kit, script, folder, "probe")
+    match = re.search(r"PROBE-CHILD (\S+)", output)
+    if not match:
+        raise MagicError(f"probe of {kind} made no device cell")
+    parent = (folder / "probe.mag").read_text()
+    child = (folder / f"{match.group(1)}.mag").read_text()
+    shape = shape_from_mag(child, parse_use_box(parent), device.polarity, kit.m1_mag_types)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(shape.to_json()))
+    return shape

@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# willow/primitives/diff_pair.py
+# Common-centroid PMOS differential pair
+# ------------------------------------------------------------------------------
+
+from ..layout.row import Unit, build_row
+from .base import Primitive, PrimitiveError
+
+FINGERS = 2
+
+
+class DiffPair(Primitive):
+    template = "diff_pair.spice.j2"
+
+    def __init__(self, kit, name, w, l, units=2):
+        super().__init__(kit, name)
+        self.kind = "pmos"
+        self.check_device(self.kind, w, l)
+        self.check_count(name, "units", units, minimum=2)
+        if units % 2:
+            raise PrimitiveError(f"{name}: an ABBA pair needs an even unit count per side, not {units}")
+        self.w, self.l, self.units = w, l, units
+        self.rail = "VDD"
+
+    def ports(self):
+        return ["D1", "D2", "G1", "G2", "S", self.rail]
+
+    def roles(self):
+        return ["dummy"] + list("ABBA" * (self.units // 2)) + ["dummy"]
+
+    def context(self):
+        return {
+            "pattern": "".join(r for r in self.roles() if r != "dummy"), "rail": self.rail,
+            "units": self.roles(), "fingers": FINGERS,
+            "model": self.kit.device(self.kind).model,
+            "w": self.kit.spice_length(self.w), "l": self.kit.spice_length(self.l),
+        }
+
+    def draw(self, cell, cache_dir):
+        rail = self.rail
+        units = []
+        for role in self.roles():
+            if role == "dummy":
+                units.append(Unit(gate=rail, strips=(rail, rail, rail)))
+            else:
+                drain = "D1" if role == "A" else "D2"
+                units.append(Unit(gate="G1" if role == "A" else "G2", strips=("S", drain, "S")))
+        build_row(cell, self.kind, self.w, self.l, FINGERS, units,
+                  top_nets=["G1", "G2", rail], bottom_nets=["S", "D1", "D2", rail],
+                  rail=rail, ports=self.ports(), cache_dir=cache_dir)

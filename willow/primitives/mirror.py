@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# willow/primitives/mirror.py
+# Simple NMOS or PMOS 1:N current mirror
+# ------------------------------------------------------------------------------
+
+from ..layout.row import Unit, build_row
+from .base import Primitive, PrimitiveError
+
+FINGERS = 2
+
+
+class Mirror(Primitive):
+    template = "mirror.spice.j2"
+
+    def __init__(self, kit, name, polarity, w, l, ratio, units=1):
+        super().__init__(kit, name)
+        if polarity not in ("n", "p"):
+            raise PrimitiveError(f"{name}: polarity must be n or p, not {polarity!r}")
+        self.polarity = polarity
+        self.kind = "nmos" if polarity == "n" else "pmos"
+        self.check_device(self.kind, w, l)
+        self.check_count(name, "ratio", ratio)
+        self.check_count(name, "units", units)
+        self.w, self.l, self.ratio, self.units = w, l, ratio, units
+        self.rail = "VSS" if polarity == "n" else "VDD"
+
+    def ports(self):
+        return ["IN", "OUT", self.rail]
+
+    def roles(self):
+        """Dummy, half the outputs, the reference units, the other outputs, dummy."""
+        outputs = self.ratio * self.units
+        left = outputs // 2
+        return ["dummy"] + ["out"] * left + ["ref"] * self.units + ["out"] * (outputs - left) + ["dummy"]
+
+    def context(self):
+        return {
+            "polarity": self.polarity, "ratio": self.ratio, "rail": self.rail,
+            "units": self.roles(), "fingers": FINGERS,
+            "model": self.kit.device(self.kind).model,
+            "w": self.kit.spice_length(self.w), "l": self.kit.spice_length(self.l),
+        }
+
+    def draw(self, cell, cache_dir):
+        rail = self.rail
+        units = []
+        for role in self.roles():
+            drain = {"ref": "IN", "out": "OUT", "dummy": rail}[role]
+            gate = rail if role == "dummy" else "IN"
+            units.append(Unit(gate=gate, strips=(rail, drain, rail)))
+        build_row(cell, self.kind, self.w, self.l, FINGERS, units,
+                  top_nets=["IN", rail], bottom_nets=[rail, "IN", "OUT"],
+                  rail=rail, ports=self.ports(), cache_dir=cache_dir)
