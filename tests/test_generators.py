@@ -114,9 +114,12 @@ def test_template_and_layout_ports_agree(kit_name, probe_dir):
         assert numbers == list(range(1, len(labelled) + 1)), primitive.name
 
 
-def test_minimum_size_mirror_builds(tmp_path, probe_dir):
-    kit = get_kit("sky130")
-    device = kit.device("nmos")
-    write_cell(Mirror(kit, "mirror_min", "n", device.min_w, 500, 1), tmp_path, probe_dir)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_minimum_sizes_build(kit_name, tmp_path, probe_dir):
+    kit = get_kit(kit_name)
+    nmos, pmos = kit.device("nmos"), kit.device("pmos")
+    write_cell(Mirror(kit, "mirror_min", "n", nmos.min_w, nmos.min_l, 1), tmp_path, probe_dir)
+    write_cell(DiffPair(kit, "pair_min", pmos.min_w, pmos.min_l, 2), tmp_path, probe_dir)
     assert (tmp_path / "gds" / "mirror_min.gds").stat().st_size > 0
+    assert (tmp_path / "gds" / "pair_min.gds").stat().st_size > 0
     assert ".subckt mirror_min IN OUT VSS" in (tmp_path / "spice" / "mirror_min.spice").read_text()

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SKY130_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # planted output-device errors, each just past the 1.5 % limit, in both senses
-PLANTED = [1.6, -1.6, 1.6, -1.6, 1.6, -1.6]
+PLANTED = [1.6, -1.6, 1.6, -1.6, 1.6, -1.6, 1.6, -1.6]
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -40,7 +40,7 @@ def standins(kit, planted):
         rail = mirror.rail
         w = mirror.w / 1000
         l = mirror.l / 1000
-        extra = error / 100 * mirror.ratio * catalog.mirror_current_ua(mirror.name)
+        extra = error / 100 * mirror.ratio * catalog.mirror_current_ua(kit, mirror.name)
         fingers = 2 * mirror.units
         lines.append(f".subckt {mirror.name} IN OUT {rail}")
         for index in range(fingers):

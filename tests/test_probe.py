@@ -57,3 +57,19 @@ def test_ring_is_closed_and_sized():
     assert pieces[2] == Rect(0, 100, 100, 700) and pieces[3] == Rect(900, 100, 1000, 700)
     with pytest.raises(ValueError):
         Rect(10, 0, 0, 10)
+
+
+def test_gate_contact_below_the_channel_fails():
+    parent = (FIXTURE / "parent.mag").read_text()
+    device = (FIXTURE / "device.mag").read_text()
+    # move the gate contact (every shape above the channel) down beside it
+    lines = []
+    for line in device.splitlines():
+        words = line.split()
+        if words[:1] == ["rect"] and int(words[2]) >= 100:
+            words[2], words[4] = str(int(words[2]) - 250), str(int(words[4]) - 250)
+            line = " ".join(words)
+        lines.append(line)
+    lowered = "\n".join(lines)
+    with pytest.raises(MagicError, match="gate contact"):
+        shape_from_mag(lowered, parse_use_box(parent), "p", ("metal1", "viali"))

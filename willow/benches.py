@@ -20,7 +20,7 @@ def primitives_bench(kit):
     ]
     measures = []
     for index, mirror in enumerate(catalog.mirrors(kit), start=1):
-        current = catalog.mirror_current_ua(mirror.name)
+        current = catalog.mirror_current_ua(kit, mirror.name)
         lines += ["", f"* {mirror.name}: {current} uA into the diode, OUT held at V(IN)"]
         if mirror.polarity == "n":
             lines += [

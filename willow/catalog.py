@@ -41,14 +41,31 @@ RINGS = [
 ]
 
 
+# Each kit also gets its smallest mirror and pair, at the smallest finger width
+# and length that the row layout is used for.
+MIN_MIRRORS = [
+    ("mirror_n_min_x2", "n", 2, 1, 5),
+    ("mirror_p_min_x2", "p", 2, 1, 2),
+]
+
+
+def mirror_rows(kit):
+    kit = get_kit(kit)
+    rows = list(MIRRORS)
+    for name, polarity, ratio, units, current in MIN_MIRRORS:
+        device = kit.device("nmos" if polarity == "n" else "pmos")
+        rows.append((name, polarity, device.min_w, device.min_l, ratio, units, current))
+    return rows
+
+
 def mirrors(kit):
     kit = get_kit(kit)
     return [Mirror(kit, name, polarity, w, l, ratio, units)
-            for name, polarity, w, l, ratio, units, _ in MIRRORS]
+            for name, polarity, w, l, ratio, units, _ in mirror_rows(kit)]
 
 
-def mirror_current_ua(name):
-    for row in MIRRORS:
+def mirror_current_ua(kit, name):
+    for row in mirror_rows(kit):
         if row[0] == name:
             return row[6]
     raise KeyError(name)
@@ -58,6 +75,8 @@ def cells(kit):
     kit = get_kit(kit)
     out = mirrors(kit)
     out += [DiffPair(kit, name, w, l, units) for name, w, l, units in PAIRS]
+    pmos = kit.device("pmos")
+    out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
     return out

@@ -16,8 +16,8 @@ class Device:
     generator: str          # Magic gencell name
     model: str              # SPICE subcircuit or model name
     polarity: str           # "n" or "p"
-    min_w: int              # nm
-    min_l: int              # nm
+    min_w: int              # nm, smallest finger width the row layout is used for
+    min_l: int              # nm, smallest length the row layout is used for
     max_w: int              # nm, widest single finger the generator is used for
     params: str = ""        # extra gencell parameters
 
@@ -77,8 +77,10 @@ SKY130 = Kit(
     magicrc=f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc",
     grid=5,
     devices={
+        # The kit allows l = 150 nm, but below 260 nm its generator puts every
+        # other gate contact under the channel, which the row layout cannot route.
         "nmos": Device("sky130::sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8",
-                       "n", min_w=420, min_l=150, max_w=20000,
+                       "n", min_w=420, min_l=260, max_w=20000,
                        params="viasrc 100 viadrn 100 viagate 100"),
         "pmos": Device("sky130::sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
                        "p", min_w=420, min_l=350, max_w=20000,

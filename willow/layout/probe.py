@@ -92,6 +92,10 @@ def shape_from_mag(device_text, box, polarity, m1_types=("metal1",)):
     strips = [m for m in metal if any(m.touches(c) for c in contacts)]
     if not gates or len(strips) < 2:
         raise MagicError(f"probe found {len(gates)} gate and {len(strips)} terminal metal1 pieces")
+    top = max(s.y1 for s in strips)
+    if any(g.y0 <= top for g in gates):
+        raise MagicError("the generator put a gate contact beside or below the channel; "
+                         "the row layout needs every gate contact above it")
     diffusion = bounding(r for name in diffusion_layers for r in layers.get(name, []))
     dx, dy = -box.x0, -box.y0
     return DeviceShape(
