@@ -51,6 +51,14 @@ class Primitive:
         if not isinstance(value, int) or value < minimum:
             raise PrimitiveError(f"{name}: {label} must be a whole number of at least {minimum}")
 
+    def row_context(self, fingers):
+        """Template values shared by the one-row primitives."""
+        return {
+            "units": self.roles(), "fingers": fingers, "rail": self.rail,
+            "model": self.kit.device(self.kind).model,
+            "w": self.kit.spice_length(self.w), "l": self.kit.spice_length(self.l),
+        }
+
     def ports(self):
         raise NotImplementedError
 
@@ -73,8 +81,3 @@ class Primitive:
     def draw(self, cell, cache_dir):
         raise NotImplementedError
 
-
-def mos_line(kit, kind, index, drain, gate, source, body, w, l):
-    device = kit.device(kind)
-    return (f"XM{index} {drain} {gate} {source} {body} {device.model} "
-            f"w={kit.spice_length(w)} l={kit.spice_length(l)}{kit.spice_extra}")

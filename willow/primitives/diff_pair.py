@@ -29,12 +29,8 @@ class DiffPair(Primitive):
         return ["dummy"] + list("ABBA" * (self.units // 2)) + ["dummy"]
 
     def context(self):
-        return {
-            "pattern": "".join(r for r in self.roles() if r != "dummy"), "rail": self.rail,
-            "units": self.roles(), "fingers": FINGERS,
-            "model": self.kit.device(self.kind).model,
-            "w": self.kit.spice_length(self.w), "l": self.kit.spice_length(self.l),
-        }
+        pattern = "".join(role for role in self.roles() if role != "dummy")
+        return {"pattern": pattern, **self.row_context(FINGERS)}
 
     def draw(self, cell, cache_dir):
         rail = self.rail

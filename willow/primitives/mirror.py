@@ -34,12 +34,7 @@ class Mirror(Primitive):
         return ["dummy"] + ["out"] * left + ["ref"] * self.units + ["out"] * (outputs - left) + ["dummy"]
 
     def context(self):
-        return {
-            "polarity": self.polarity, "ratio": self.ratio, "rail": self.rail,
-            "units": self.roles(), "fingers": FINGERS,
-            "model": self.kit.device(self.kind).model,
-            "w": self.kit.spice_length(self.w), "l": self.kit.spice_length(self.l),
-        }
+        return {"polarity": self.polarity, "ratio": self.ratio, **self.row_context(FINGERS)}
 
     def draw(self, cell, cache_dir):
         rail = self.rail
