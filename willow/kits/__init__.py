@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 
 class KitError(ValueError):
@@ -32,11 +32,9 @@ class Kit:
     layers: dict
     rules: dict
     spice_unit: str         # suffix of w and l in SPICE ("" means micrometres)
-    spice_extra: str = ""   # extra instance parameters for every MOS line
     m1_mag_types: tuple = ("metal1",)   # .mag layers that carry metal1
     has_li: bool = False
     has_dnwell: bool = False
-    notes: tuple = field(default_factory=tuple)
 
     def device(self, kind):
         if kind not in self.devices:
@@ -95,9 +93,7 @@ SKY130 = Kit(
     },
     rules={
         # wiring
-        "m1_width": 140, "m1_space": 140,
-        "m2_width": 140, "m2_space": 140,
-        "m3_width": 300, "m3_space": 300,
+        "m1_space": 140,
         "via1_size": 260, "via1_m1_pad": 340, "via1_m2_pad": 380,
         "via2_size": 280, "via2_m2_pad": 380, "via2_m3_pad": 420,
         "track_width": 400, "track_space": 300,
@@ -108,10 +104,10 @@ SKY130 = Kit(
         # tap rings
         "tap_width": 500, "tap_contact": 170, "tap_li": 330, "tap_m1": 400,
         "ring_to_device": 800,
-        "nwell_over_ntap": 180, "nwell_over_pdiff": 180,
+        "nwell_over_ntap": 180,
         # deep n-well pocket
-        "dnwell_min": 3000, "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
-        "dnwell_over_nwell_inner": 1030, "pocket_to_nwell": 800,
+        "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
+        "pocket_to_nwell": 800,
     },
     spice_unit="",
     m1_mag_types=("metal1", "viali", "via1"),
@@ -142,18 +138,17 @@ SG13G2 = Kit(
         "nwell": "nwell",
     },
     rules={
-        "m1_width": 160, "m1_space": 180,
-        "m2_width": 200, "m2_space": 210,
-        "m3_width": 200, "m3_space": 210,
+        # a via box is its cut plus 5 nm on each side
+        "m1_space": 180,
         "via1_size": 200, "via1_m1_pad": 390, "via1_m2_pad": 390,
         "via2_size": 200, "via2_m2_pad": 390, "via2_m3_pad": 390,
         "track_width": 400, "track_space": 400,
         "column_width": 440, "column_space": 400,
         "stub_width": 260,
         "device_gap": 500, "row_margin": 700,
-        "tap_width": 600, "tap_contact": 160, "tap_li": 0, "tap_m1": 460,
+        "tap_width": 600, "tap_contact": 160, "tap_m1": 460,
         "ring_to_device": 900,
-        "nwell_over_ntap": 240, "nwell_over_pdiff": 310,
+        "nwell_over_ntap": 240,
     },
     spice_unit="u",
     m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),

@@ -5,7 +5,7 @@
 
 from dataclasses import dataclass
 
-from .geometry import Rect, bounding, centered
+from .geometry import Rect, centered
 from .probe import probe
 from .rings import guard, guard_margin
 
@@ -16,7 +16,7 @@ class Unit:
     strips: tuple       # net of each source/drain strip, left to right
 
 
-def device_params(kit, w, l, nf):
+def device_params(w, l, nf):
     return {"w": f"{w / 1000:g}", "l": f"{l / 1000:g}", "nf": nf, "m": 1, "guard": 0,
             "topc": 1, "botc": 0, "full_metal": 1}
 
@@ -33,7 +33,7 @@ def build_row(cell, kind, w, l, nf, units, top_nets, bottom_nets, rail, ports, c
     kit = cell.kit
     rules = kit.rules
     polarity = kit.device(kind).polarity
-    shape = probe(kit, kind, device_params(kit, w, l, nf), cache_dir)
+    shape = probe(kit, kind, device_params(w, l, nf), cache_dir)
     for unit in units:
         if len(unit.strips) != len(shape.terminals):
             raise ValueError(f"{cell.name}: a unit has {len(unit.strips)} strip nets, "
@@ -48,7 +48,7 @@ def build_row(cell, kind, w, l, nf, units, top_nets, bottom_nets, rail, ports, c
     placed = []
     for index, unit in enumerate(units):
         x = row_x0 + index * pitch
-        cell.device(kind, f"m{index + 1}", x, row_y0, **device_params(kit, w, l, nf))
+        cell.device(kind, f"m{index + 1}", x, row_y0, **device_params(w, l, nf))
         placed.append(x)
 
     track = rules["track_width"] + rules["track_space"]
