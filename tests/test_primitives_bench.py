@@ -59,8 +59,9 @@ def standins(kit, planted):
 def run_deck(tmp_path, body):
     deck = tmp_path / "deck.sp"
     deck.write_text(body)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300, stdin=subprocess.DEVNULL)
+                            cwd=tmp_path, timeout=300, stdin=subprocess.DEVNULL, env=env)
     return result.returncode, result.stdout + result.stderr
 
 
