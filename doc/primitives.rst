@@ -102,10 +102,10 @@ built left open.
      - SG13G2
    * - DRC (KLayout deck, and Magic on SKY130)
      - 21 of 21 cells clean
-     - 17 of 17 cells clean
+     - 18 of 18 cells clean
    * - LVS
      - 21 of 21 cells match
-     - 17 of 17 cells match
+     - 18 of 18 cells match
    * - Extraction
      - resistance and capacitance
      - resistance and capacitance
@@ -115,4 +115,5 @@ built left open.
 
 The mirror_ratio row holds the output drain at the input's voltage and samples
 no mismatch, so its error is the drop in the extracted wiring. It is small
-because every unit is the same generator cell and the rails are wide.
+because every unit is the same generator cell and the branch currents, 2 to
+40 uA, drop little across that wiring.

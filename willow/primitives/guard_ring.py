@@ -10,8 +10,8 @@ KINDS = ("p", "n", "dnw")
 
 # The ring is drawn around one small guarded transistor, so that the cell
 # has a device for LVS and the ring is checked as it is used.
-PROBE_W = 1000
-PROBE_L = 500
+GUARDED_W = 1000
+GUARDED_L = 500
 
 
 class GuardRing(Primitive):
@@ -37,12 +37,12 @@ class GuardRing(Primitive):
     def context(self):
         return {"ring": self.kind, "body": self.body,
                 "model": self.kit.device(self.device_kind).model,
-                "w": self.kit.spice_length(PROBE_W), "l": self.kit.spice_length(PROBE_L)}
+                "w": self.kit.spice_length(GUARDED_W), "l": self.kit.spice_length(GUARDED_L)}
 
     def draw(self, cell, cache_dir):
         units = [Unit(gate="G", strips=("S", "D"))]
         try:
-            build_row(cell, self.device_kind, PROBE_W, PROBE_L, 1, units,
+            build_row(cell, self.device_kind, GUARDED_W, GUARDED_L, 1, units,
                       top_nets=["G"], bottom_nets=["S", "D", self.body], rail=self.body,
                       ports=self.ports(), cache_dir=cache_dir,
                       guard_kind=self.kind, outer_size=(self.width, self.height))
