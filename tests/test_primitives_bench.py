@@ -65,6 +65,10 @@ def run_deck(tmp_path, body):
     return result.returncode, result.stdout + result.stderr
 
 
+def mirror_deck(kit):
+    return primitives_bench(kit, [mirror.name for mirror in catalog.mirrors(kit)])
+
+
 def with_models(deck, cells):
     title, rest = deck.split("\n", 1)
     return f"{title}\n.lib {SKY130_LIB} tt\n{cells}{rest}".replace("{vdd}", "1.2")
@@ -72,7 +76,7 @@ def with_models(deck, cells):
 
 def test_deck_reads_planted_errors(tmp_path):
     kit = get_kit("sky130")
-    code, output = run_deck(tmp_path, with_models(primitives_bench(kit), standins(kit, PLANTED)))
+    code, output = run_deck(tmp_path, with_models(mirror_deck(kit), standins(kit, PLANTED)))
     assert code == 0, output[-2000:]
     values = [float(v) for v in re.findall(r"^mirror_error_pct = (\S+)", output, re.MULTILINE)]
     assert len(values) == len(PLANTED)
@@ -87,5 +91,10 @@ def test_deck_without_a_cell_gives_no_figure(tmp_path):
     cells = standins(kit, PLANTED)
     first = catalog.mirrors(kit)[0].name
     cells = re.sub(rf"\.subckt {first} .*?\.ends\n", "", cells, flags=re.DOTALL)
-    code, output = run_deck(tmp_path, with_models(primitives_bench(kit), cells))
+    code, output = run_deck(tmp_path, with_models(mirror_deck(kit), cells))
     assert "mirror_error_pct = " not in output
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(KeyError):
+        primitives_bench("sky130", ["nocell"])

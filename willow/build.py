@@ -20,7 +20,8 @@ def write_cell(primitive, root, probe_dir=None):
     root = Path(root)
     cell = primitive.layout(Path(probe_dir) if probe_dir else root / "probe")
     spice_text = primitive.spice()
-    build_cell(primitive.kit, cell, root / "run" / primitive.name, root / "gds" / f"{primitive.name}.gds")
+    gds = build_cell(primitive.kit, cell, root / "run" / primitive.name, root / "gds" / f"{primitive.name}.gds")
+    primitive.finish_gds(gds)
     spice = root / "spice" / f"{primitive.name}.spice"
     spice.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(spice_text)

@@ -32,6 +32,7 @@ class Kit:
     layers: dict
     rules: dict
     spice_unit: str         # suffix of w and l in SPICE ("" means micrometres)
+    gds: dict = None        # GDS (layer, datatype) of the layers that own checks read
     m1_mag_types: tuple = ("metal1",)   # .mag layers that carry metal1
     has_li: bool = False
     has_dnwell: bool = False
@@ -45,6 +46,11 @@ class Kit:
         if name not in self.layers:
             raise KitError(f"kit {self.name} has no layer {name!r}")
         return self.layers[name]
+
+    def gds_layer(self, name):
+        if not self.gds or name not in self.gds:
+            raise KitError(f"kit {self.name} has no GDS layer {name!r}")
+        return self.gds[name]
 
     def rule(self, name):
         if name not in self.rules:
@@ -110,6 +116,14 @@ SKY130 = Kit(
         "pocket_to_nwell": 800,
     },
     spice_unit="",
+    gds={
+        "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+        "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+        "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+        "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+        "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+        "m1_label": (68, 5), "m2_label": (69, 5), "m3_label": (70, 5),
+    },
     m1_mag_types=("metal1", "viali", "via1"),
     has_li=True,
     has_dnwell=True,
@@ -151,6 +165,14 @@ SG13G2 = Kit(
         "nwell_over_ntap": 240,
     },
     spice_unit="u",
+    gds={
+        "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "m1": (8, 0),
+        "m2": (10, 0), "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "m3": (30, 0),
+        "nwell": (31, 0), "pwell": (46, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+        "m5": (67, 0), "extblock": (111, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+        "topvia2": (133, 0), "topmetal2": (134, 0),
+        "m1_label": (8, 25), "m2_label": (10, 25), "m3_label": (30, 25),
+    },
     m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),
 )
 

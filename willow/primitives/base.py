@@ -81,3 +81,6 @@ class Primitive:
     def draw(self, cell, cache_dir):
         raise NotImplementedError
 
+    def finish_gds(self, path):
+        """Changes that Magic cannot write, made to the GDS after it is written."""
+
