@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import catalog
 from .kits import get_kit
+from .primitives.level_shifter import LevelShifter
 from .primitives.mirror import Mirror
 
 
@@ -43,9 +44,34 @@ def mirror_part(kit, mirror, index):
     return Part(lines, op=op)
 
 
+def shifter_part(kit, shifter, index):
+    """Two instances, each with the 1 kHz signal on one follower's input."""
+    current = shifter.current_ua
+    lines = [f"* {shifter.name}: {current} uA into IBN, inputs at VDD - 0.15 V"]
+    measures = []
+    for side in (1, 2):
+        name = f"{index}f{side}"
+        other = 3 - side
+        nets = {f"IN{side}": f"in{name}", f"IN{other}": f"hold{name}",
+                f"OUT{side}": f"out{name}", f"OUT{other}": f"spare{name}",
+                "IBN": f"ibn{name}", "VDD": "vdd", "VSS": "0"}
+        lines += [
+            f"Ib{name} vdd ibn{name} DC {current}u",
+            f"Vin{name} in{name} vdd DC -0.15 AC 1",
+            f"Vhold{name} hold{name} vdd DC -0.15",
+            f"X{name} {' '.join(nets[port] for port in shifter.ports())} {shifter.name}",
+        ]
+        measures += [
+            f"let gain{name} = mag(v(out{name}))",
+            f"echo \"shifter_gain = $&gain{name}\"",
+        ]
+    return Part(lines, ac=measures)
+
+
 # bench writer of each primitive class that the deck measures
 PARTS = {
     Mirror: mirror_part,
+    LevelShifter: shifter_part,
 }
 
 

@@ -19,6 +19,8 @@ def write_cell(primitive, root, probe_dir=None):
     """Write the schematic and GDS of one primitive under root (spice/, gds/, run/)."""
     root = Path(root)
     cell = primitive.layout(Path(probe_dir) if probe_dir else root / "probe")
+    if hasattr(primitive, "state"):
+        primitive.state(root / "state" / primitive.name)
     spice_text = primitive.spice()
     gds = build_cell(primitive.kit, cell, root / "run" / primitive.name, root / "gds" / f"{primitive.name}.gds")
     primitive.finish_gds(gds)

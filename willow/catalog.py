@@ -6,6 +6,7 @@
 from .kits import get_kit
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
+from .primitives.level_shifter import LevelShifter
 from .primitives.mirror import Mirror
 
 
@@ -41,6 +42,16 @@ RINGS = [
 ]
 
 
+# Level shifters: name, follower finger width, length, units per follower,
+# follower current (uA), sink finger width and length. The smallest size takes
+# the kit's smallest follower device.
+SHIFTERS = [
+    ("shifter_w4_l1_u2",   4000, 1000, 2, 3, 2000, 2000),
+    ("shifter_w2_l2_u4",   2000, 2000, 4, 3, 2000, 2000),
+    ("shifter_w1_l0p5_u2", 1000,  500, 2, 3, 2000, 2000),
+]
+
+
 # Each kit also gets its smallest mirror and pair, at the smallest finger width
 # and length that the row layout is used for.
 MIN_MIRRORS = [
@@ -71,6 +82,13 @@ def mirror_current_ua(kit, name):
     raise KeyError(name)
 
 
+def shifters(kit):
+    kit = get_kit(kit)
+    nmos = kit.device("nmos")
+    rows = list(SHIFTERS) + [("shifter_min_u2", nmos.min_w, nmos.min_l, 2, 3, 2000, 2000)]
+    return [LevelShifter(kit, *row) for row in rows]
+
+
 def cells(kit):
     kit = get_kit(kit)
     out = mirrors(kit)
@@ -79,4 +97,5 @@ def cells(kit):
     out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
+    out += shifters(kit)
     return out

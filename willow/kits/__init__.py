@@ -113,7 +113,7 @@ SKY130 = Kit(
         "nwell_over_ntap": 180,
         # deep n-well pocket
         "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
-        "pocket_to_nwell": 800,
+        "pocket_to_nwell": 800, "group_space": 3000,
     },
     spice_unit="",
     gds={

@@ -32,6 +32,7 @@ class Placed:
     outer: Rect                                  # guard's outer edge
     tracks: dict = field(default_factory=dict)   # net -> list of metal2 track rects
     tie: Rect = None                             # tap ring that the rail ties to
+    rings: dict = field(default_factory=dict)    # other tap rings by net, outer edge
 
 
 class Translated:
@@ -209,4 +210,5 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
         view.port(net, "m2", centered(span_x1 - 600, t.cy, 400, rules["track_width"]))
 
     moved = {net: [r.moved(dx, dy) for r in rects] for net, rects in tracks.items()}
-    return Placed(outer=outer.moved(dx, dy), tracks=moved, tie=tie.moved(dx, dy))
+    rings = {net: box.moved(dx, dy) for net, box in others}
+    return Placed(outer=outer.moved(dx, dy), tracks=moved, tie=tie.moved(dx, dy), rings=rings)

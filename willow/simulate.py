@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# willow/simulate.py
+# Small ngspice runs on the kits' models
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kits import PDK_ROOT, get_kit
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def model_lines(kit, corner="tt"):
+    kit = get_kit(kit)
+    if kit.name == "sky130":
+        return [f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"]
+    if kit.name == "sg13g2":
+        return [f".lib cornerMOSlv.lib mos_{corner}"]
+    raise SimulationError(f"no models for kit {kit.name}")
+
+
+def run_ngspice(kit, deck, folder, corner="tt", timeout=120):
+    """Run deck (title line first, no models) in an emptied folder; return its output."""
+    kit = get_kit(kit)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title] + model_lines(kit, corner)) + "\n" + rest
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=PDK_ROOT)
+    if kit.name == "sg13g2":
+        shutil.copyfile(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+        env["PDK"] = "ihp-sg13g2"
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=env)
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from exc
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"ngspice failed in {folder}:\n{output[-1500:]}")
+    return output
+
+
+def read_value(output, name):
+    """The one value printed as 'name = number'."""
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise SimulationError(f"expected one value of {name}, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError as exc:
+        raise SimulationError(f"{name} = {values[0]} is not a number") from exc
