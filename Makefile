@@ -9,7 +9,7 @@ KITS    := sky130 sg13g2
 CONFIGS := primitives_sky130 primitives_sg13g2
 DEPS    := build/.deps
 
-.PHONY: all layouts benches signoff test clean
+.PHONY: all layouts benches checks signoff test clean
 
 all: signoff
 
@@ -25,6 +25,12 @@ layouts: $(DEPS)
 benches: $(DEPS)
 	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --bench-only
 
+# own layout rules on every built cell that the catalog lists for them
+CHECKS  = $(PYTHON) -m willow.checks all $(foreach kit,$(KITS),--kit $(kit)) --build build
+
+checks: layouts
+	$(CHECKS)
+
 signoff: layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -36,6 +42,7 @@ signoff: layouts
 
 test: layouts
 	$(PYTHON) -m pytest -q
+	$(CHECKS)
 	@$(MAKE) --no-print-directory signoff
 
 clean:

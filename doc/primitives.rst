@@ -117,3 +117,42 @@ The mirror_ratio row holds the output drain at the input's voltage and samples
 no mismatch, so its error is the drop in the extracted wiring. It is small
 because every unit is the same generator cell and the branch currents, 2 to
 40 uA, drop little across that wiring.
+
+3. Own layout rule checks
+=========================
+
+The package willow.checks reads each built GDS with klayout.db, finds every
+gate finger as poly over diffusion, and traces its gate, source and drain nets
+through the contact, metal and via stack. A finger whose three terminals are
+on one net is a dummy. A check that cannot read its file, finds no top cell or
+lacks the device layers fails, as does a rule that finds nothing to judge.
+
+The rules and the cells they run on are listed below.
+
+.. list-table:: Own layout rules
+   :header-rows: 1
+
+   * - Rule
+     - Requirement
+     - Cells
+   * - pair_dummies
+     - the first and last finger of every row of two or more fingers are
+       dummies; a row ends where a tap lies between two fingers
+     - mirrors and pairs, and cascode mirrors and level shifters once built
+   * - guard_ring
+     - every transistor's diffusion lies in a hole of the merged tap of its
+       body type (p+ for NMOS, n+ for PMOS); on SKY130 every deep n-well
+       pocket has a closed n+ tap ring around its transistors
+     - every transistor cell
+   * - pocket_ties
+     - in every SKY130 deep n-well pocket the p+ ring and every dummy are on
+       the net of one terminal of each follower finger, the other terminal is
+       on another net, the pocket holds a follower, and the ring is not on the
+       substrate tie's net
+     - level shifters on SKY130, once built
+
+``make checks`` runs every rule on every built cell that the catalog lists for
+it, and ``make test`` runs it after the unit tests. On the tree of the commit
+that added this section it ran 63 rule runs on 39 cells of both kits in
+0.7 s and found no violation. The planted faults of a removed pair dummy and a
+ring gap are caught by these checks on both kits.

@@ -123,3 +123,16 @@ def test_minimum_sizes_build(kit_name, tmp_path, probe_dir):
     assert (tmp_path / "gds" / "mirror_min.gds").stat().st_size > 0
     assert (tmp_path / "gds" / "pair_min.gds").stat().st_size > 0
     assert ".subckt mirror_min IN OUT VSS" in (tmp_path / "spice" / "mirror_min.spice").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Building named cells
+# ------------------------------------------------------------------------------
+
+def test_build_only_named_cells(tmp_path):
+    from willow.build import main
+    assert main(["--kit", "sg13g2", "--cell", "ring_p_10x10", "--build", str(tmp_path), "--jobs", "1"]) == 0
+    assert sorted(p.name for p in (tmp_path / "sg13g2" / "gds").iterdir()) == ["ring_p_10x10.gds"]
+    with pytest.raises(SystemExit, match="kit sg13g2 has no cell ring_dnw_16x16"):
+        main(["--kit", "sg13g2", "--cell", "ring_dnw_16x16", "--build", str(tmp_path / "other")])
+    assert not (tmp_path / "other" / "sg13g2" / "gds").exists()

@@ -34,13 +34,20 @@ def build_one(kit_name, name, root):
     return write_cell(primitive, root)
 
 
-def build_kit(kit_name, build_dir, jobs):
+def build_kit(kit_name, build_dir, jobs, only=None):
+    """Build every cell of a kit, or the cells named in only."""
     kit = get_kit(kit_name)
     root = Path(build_dir) / kit.name
-    names = [c.name for c in catalog.cells(kit)]
+    primitives = catalog.cells(kit)
+    if only:
+        unknown = sorted(set(only) - {c.name for c in primitives})
+        if unknown:
+            raise SystemExit(f"willow: kit {kit.name} has no cell {', '.join(unknown)}")
+        primitives = [c for c in primitives if c.name in only]
+    names = [c.name for c in primitives]
 
     # probe each device once before the parallel runs share the cache
-    for primitive in catalog.cells(kit):
+    for primitive in primitives:
         primitive.layout(root / "probe")
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -55,6 +62,7 @@ def main(argv=None):
     parser.add_argument("--kit", action="append", required=True, help="sky130 or sg13g2; repeatable")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cell", action="append", help="build only this cell; repeatable")
     parser.add_argument("--bench-only", action="store_true",
                         help="write benches/primitives_KIT.sp and build no layout")
     args = parser.parse_args(argv)
@@ -64,7 +72,7 @@ def main(argv=None):
             write_primitives_bench(kit, Path("benches") / f"primitives_{kit.name}.sp")
             continue
         start = time.monotonic()
-        names = build_kit(kit.name, args.build, args.jobs)
+        names = build_kit(kit.name, args.build, args.jobs, args.cell)
         print(f"willow: built {len(names)} {kit.name} cells in {time.monotonic() - start:.1f} s")
     return 0
 

@@ -80,3 +80,20 @@ def cells(kit):
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
     return out
+
+
+# Own layout rules and the primitive classes and kits they apply to (None: every
+# kit). Classes are named, so that a primitive that is not built yet (cascode
+# mirror, level shifter) is picked up as soon as the catalog lists it.
+RULE_CELLS = {
+    "pair_dummies": (("Mirror", "DiffPair", "CascodeMirror", "LevelShifter"), None),
+    "guard_ring": (("Mirror", "DiffPair", "GuardRing", "CascodeMirror", "LevelShifter"), None),
+    "pocket_ties": (("LevelShifter",), ("sky130",)),
+}
+
+
+def rules_for(primitive):
+    """Names of the own layout rules run on a primitive's GDS."""
+    kind = type(primitive).__name__
+    return [rule for rule, (classes, kits) in RULE_CELLS.items()
+            if kind in classes and (kits is None or primitive.kit.name in kits)]
