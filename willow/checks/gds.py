@@ -308,9 +308,9 @@ def rows(gds, transistors):
         row = [members[0]]
         for previous, current in zip(members, members[1:]):
             a, b = previous.gate.bbox(), current.gate.bbox()
-            gap = db.Box(a.right, max(a.bottom, b.bottom), max(b.left, a.right), min(a.top, b.top))
             split = previous.polarity != current.polarity
-            if not split and gap.width() > 0 and gap.height() > 0:
+            if not split and b.left > a.right:
+                gap = db.Box(a.right, min(a.bottom, b.bottom), b.left, max(a.top, b.top))
                 split = not (taps & db.Region(gap)).is_empty()
             if split:
                 out.append(row)
