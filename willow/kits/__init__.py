@@ -171,6 +171,7 @@ SG13G2 = Kit(
         "nwell": (31, 0), "pwell": (46, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
         "m5": (67, 0), "extblock": (111, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
         "topvia2": (133, 0), "topmetal2": (134, 0),
+        "nsd_block": (7, 21), "pwell_block": (46, 21), "inductor": (27, 0),
         "m1_label": (8, 25), "m2_label": (10, 25), "m3_label": (30, 25),
     },
     m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),
