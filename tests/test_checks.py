@@ -396,11 +396,15 @@ def test_catalog_lists_rules_by_class():
             self.kit = get_kit(kit)
 
     assert catalog.rules_for(LevelShifter("sky130")) == ["pair_dummies", "guard_ring", "pocket_ties"]
-    assert catalog.rules_for(LevelShifter("sg13g2")) == ["pair_dummies", "guard_ring"]
+    assert catalog.rules_for(LevelShifter("sg13g2")) == ["pair_dummies", "guard_ring", "sg13g2_lu_b",
+                                                         "sg13g2_wide_metal"]
     for kit in KITS:
         for cell in catalog.cells(kit):
             rules = catalog.rules_for(cell)
-            assert "guard_ring" in rules, cell.name
-            assert ("pair_dummies" in rules) == (type(cell).__name__ != "GuardRing"), cell.name
-            assert "pocket_ties" not in rules, cell.name
+            kind = type(cell).__name__
+            transistors = kind in ("Mirror", "DiffPair", "GuardRing", "CascodeMirror", "LevelShifter")
+            assert ("guard_ring" in rules) == transistors, cell.name
+            assert ("pair_dummies" in rules) == (transistors and kind != "GuardRing"), cell.name
+            assert ("pocket_ties" in rules) == (kind == "LevelShifter" and kit == "sky130"), cell.name
+            assert ("sg13g2_lu_b" in rules) == (kit == "sg13g2"), cell.name
     assert set(rule for rule in catalog.RULE_CELLS) <= set(RULES)

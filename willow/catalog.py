@@ -102,12 +102,14 @@ def cells(kit):
 
 
 # Own layout rules and the primitive classes and kits they apply to (None: every
-# kit). Classes are named, so that a primitive that is not built yet (cascode
-# mirror, level shifter) is picked up as soon as the catalog lists it.
+# class or every kit). Classes are named, so that a primitive is picked up as
+# soon as the catalog lists it.
 RULE_CELLS = {
     "pair_dummies": (("Mirror", "DiffPair", "CascodeMirror", "LevelShifter"), None),
     "guard_ring": (("Mirror", "DiffPair", "GuardRing", "CascodeMirror", "LevelShifter"), None),
     "pocket_ties": (("LevelShifter",), ("sky130",)),
+    "sg13g2_lu_b": (None, ("sg13g2",)),
+    "sg13g2_wide_metal": (None, ("sg13g2",)),
 }
 
 
@@ -115,4 +117,4 @@ def rules_for(primitive):
     """Names of the own layout rules run on a primitive's GDS."""
     kind = type(primitive).__name__
     return [rule for rule, (classes, kits) in RULE_CELLS.items()
-            if kind in classes and (kits is None or primitive.kit.name in kits)]
+            if (classes is None or kind in classes) and (kits is None or primitive.kit.name in kits)]
