@@ -79,11 +79,72 @@ guarded device of a ring has one.
      - 0.5
      - one device in the pocket
      - SKY130
+   * - res_s_l10_x8
+     - resistor_array
+     - smallest
+     - 10
+     - 8 units in series, tap M after 4
+     - both
+   * - res_s_l4_x4
+     - resistor_array
+     - smallest
+     - 4
+     - 4 units in series, tap M after 2
+     - both
+   * - res_p_l2_x4
+     - resistor_array
+     - smallest
+     - 2
+     - 4 units in parallel
+     - both
+   * - res_p_l5_x2
+     - resistor_array
+     - smallest
+     - 5
+     - 2 units in parallel
+     - both
 
 The smallest sizes are W = 0.42 um with L = 0.26 um (NMOS) and 0.35 um (PMOS)
 on SKY130, and W = 0.15 um with L = 0.13 um on SG13G2. Below L = 0.26 um the
 SKY130 NMOS generator places every other gate contact under the channel,
 which the row layout cannot route, so the library refuses those lengths.
+
+A resistor array is one row of straight unit resistors, res_xhigh_po of
+0.69 um width on SKY130 and rppd of 0.5 um width on SG13G2, with one dummy
+unit at each end, inside a substrate tap ring. A series string joins
+neighbouring units on metal 1 alternately at the top and the bottom ends, and
+has the terminals A, M (the middle tap) and B. A parallel group joins all top
+ends to A and all bottom ends to B. The dummies have both ends strapped to the
+tap ring (VSS). On SG13G2 the EXTBlock layer, which Magic does not write, is
+added to the GDS over the units. The generator states the value between each
+pair of terminals from one unit simulated with the kit's model at tt, 27 C and
+0.1 V, and writes these values into the schematic's header.
+
+The stated values are listed below in kilohms.
+
+.. list-table:: Stated values of the resistor arrays (kohm)
+   :header-rows: 1
+
+   * - Cell
+     - Connection
+     - SKY130
+     - SG13G2
+   * - res_s_l10_x8
+     - A-M and M-B; A-B
+     - 126.17; 252.34
+     - 20.873; 41.745
+   * - res_s_l4_x4
+     - A-M and M-B; A-B
+     - 25.230; 50.460
+     - 4.3425; 8.6850
+   * - res_p_l2_x4
+     - A-B
+     - 1.5764
+     - 0.28891
+   * - res_p_l5_x2
+     - A-B
+     - 7.8849
+     - 1.3395
 
 2. Results
 ==========

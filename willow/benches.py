@@ -9,6 +9,9 @@ from pathlib import Path
 from . import catalog
 from .kits import get_kit
 from .primitives.mirror import Mirror
+from .primitives.resistor_array import RAIL, ResistorArray
+
+RESISTOR_VOLTS = 1.0
 
 
 @dataclass
@@ -43,9 +46,38 @@ def mirror_part(kit, mirror, index):
     return Part(lines, op=op)
 
 
+def resistor_part(kit, array, index):
+    """One instance per connection: 1 V across its two terminals, the rest open, VSS at 0."""
+    lines = [f"* {array.name}: {RESISTOR_VOLTS:g} V across each stated connection, "
+             f"other terminals open, {RAIL} at 0"]
+    op = []
+    for number, ((first, second), ohms) in enumerate(array.connections().items(), start=1):
+        tag = f"{index}_{number}"
+        nodes = []
+        for port in array.ports():
+            if port == first:
+                nodes.append(f"r{tag}")
+            elif port in (second, RAIL):
+                nodes.append("0")
+            else:
+                nodes.append(f"open{tag}_{port.lower()}")
+        lines += [
+            f"* {first} to {second}, stated {ohms:.7g} ohm",
+            f"Vr{tag} r{tag} 0 {RESISTOR_VOLTS:g}",
+            f"X{tag} {' '.join(nodes)} {array.name}",
+        ]
+        # the source's current flows into its plus node, so it is negative here
+        op += [
+            f"let rerror{tag} = ({-RESISTOR_VOLTS:g} / i(vr{tag}) / {ohms:.7g} - 1) * 100",
+            f"echo \"resistor_error_pct = $&rerror{tag}\"",
+        ]
+    return Part(lines, op=op)
+
+
 # bench writer of each primitive class that the deck measures
 PARTS = {
     Mirror: mirror_part,
+    ResistorArray: resistor_part,
 }
 
 

@@ -7,6 +7,7 @@ from .kits import get_kit
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
 from .primitives.mirror import Mirror
+from .primitives.resistor_array import ResistorArray
 
 
 # Mirror sizes: name, polarity, finger width, length, ratio, reference units,
@@ -41,6 +42,16 @@ RINGS = [
 ]
 
 
+# Resistor arrays: name, arrangement, unit length (nm), unit count. The unit
+# width is the kit resistor's smallest.
+RESISTORS = [
+    ("res_s_l10_x8", "series",   10000, 8),
+    ("res_s_l4_x4",  "series",    4000, 4),
+    ("res_p_l2_x4",  "parallel",  2000, 4),
+    ("res_p_l5_x2",  "parallel",  5000, 2),
+]
+
+
 # Each kit also gets its smallest mirror and pair, at the smallest finger width
 # and length that the row layout is used for.
 MIN_MIRRORS = [
@@ -71,6 +82,13 @@ def mirror_current_ua(kit, name):
     raise KeyError(name)
 
 
+def resistors(kit):
+    kit = get_kit(kit)
+    w = kit.device("resistor").min_w
+    return [ResistorArray(kit, name, arrangement, w, l, count)
+            for name, arrangement, l, count in RESISTORS]
+
+
 def cells(kit):
     kit = get_kit(kit)
     out = mirrors(kit)
@@ -79,4 +97,5 @@ def cells(kit):
     out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
+    out += resistors(kit)
     return out

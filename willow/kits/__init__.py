@@ -20,6 +20,7 @@ class Device:
     min_l: int              # nm, smallest length the row layout is used for
     max_w: int              # nm, widest single finger the generator is used for
     params: str = ""        # extra gencell parameters
+    width_in_model: bool = False    # the subcircuit fixes w, so the instance gives only l
 
 
 @dataclass(frozen=True)
@@ -36,6 +37,8 @@ class Kit:
     m1_mag_types: tuple = ("metal1",)   # .mag layers that carry metal1
     has_li: bool = False
     has_dnwell: bool = False
+    model_lines: tuple = ()     # deck lines that load the typical models
+    spiceinit: tuple = ()       # .spiceinit lines that the models need
 
     def device(self, kind):
         if kind not in self.devices:
@@ -89,6 +92,11 @@ SKY130 = Kit(
         "pmos": Device("sky130::sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
                        "p", min_w=420, min_l=350, max_w=20000,
                        params="viasrc 100 viadrn 100 viagate 100"),
+        # the kit has one subcircuit per width; 0.69 um is the narrowest
+        # without the model's current-crowding term
+        "resistor": Device("sky130::sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_0p69",
+                           "r", min_w=690, min_l=500, max_w=690, width_in_model=True,
+                           params="m 1 nx 1 guard 0 snake 0 dummy 0 full_metal 1 vias 1"),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
@@ -114,6 +122,8 @@ SKY130 = Kit(
         # deep n-well pocket
         "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
         "pocket_to_nwell": 800,
+        # resistor units
+        "resistor_gap": 700, "resistor_pad": 400,
     },
     spice_unit="",
     gds={
@@ -127,6 +137,7 @@ SKY130 = Kit(
     m1_mag_types=("metal1", "viali", "via1"),
     has_li=True,
     has_dnwell=True,
+    model_lines=(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",),
 )
 
 
@@ -144,6 +155,10 @@ SG13G2 = Kit(
                        min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
         "pmos": Device("sg13g2::sg13_lv_pmos", "sg13_lv_pmos", "p",
                        min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
+        # contact bars break CntB.h1, and the generator's via1 pads are under
+        # the Metal2 minimum area, so the ends stay on Metal1
+        "resistor": Device("sg13g2::rppd", "rppd", "r", min_w=500, min_l=500, max_w=20000,
+                           params="m 1 nx 1 guard 0 snake 0 dummy 0 bar 0 full_metal 1 vias 0 doports 0"),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
@@ -163,6 +178,8 @@ SG13G2 = Kit(
         "tap_width": 600, "tap_contact": 160, "tap_m1": 460,
         "ring_to_device": 900,
         "nwell_over_ntap": 240,
+        # the generator's end pads are 0.46 x 0.16 um, under the 0.09 um2 of M1.d
+        "resistor_gap": 600, "resistor_pad": 400,
     },
     spice_unit="u",
     gds={
@@ -174,6 +191,8 @@ SG13G2 = Kit(
         "m1_label": (8, 25), "m2_label": (10, 25), "m3_label": (30, 25),
     },
     m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),
+    model_lines=(f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",),
+    spiceinit=(f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",),
 )
 
 

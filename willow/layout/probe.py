@@ -106,15 +106,16 @@ def shape_from_mag(device_text, box, polarity, m1_types=("metal1",)):
     )
 
 
-def probe(kit, kind, params, cache_dir):
-    """Generate one device alone and return its DeviceShape, cached by parameters."""
+def cache_key(kit, kind, params):
     device = kit.device(kind)
     words = " ".join(f"{key} {value}" for key, value in params.items())
-    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kind}_{words}_{device.params}")
-    cache = Path(cache_dir) / f"{key}.json"
-    if cache.exists():
-        return DeviceShape.from_json(json.loads(cache.read_text()))
-    folder = Path(cache_dir) / key
+    return re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kind}_{words}_{device.params}")
+
+
+def generate_alone(kit, kind, params, folder):
+    """Generate one device in an empty folder; return the parent's and the device's .mag text."""
+    device = kit.device(kind)
+    words = " ".join(f"{key} {value}" for key, value in params.items())
     script = "\n".join([
         "load probe -silent",
         "box 0 0 0 0",
@@ -128,9 +129,66 @@ def probe(kit, kind, params, cache_dir):
     match = re.search(r"PROBE-CHILD (\S+)", output)
     if not match:
         raise MagicError(f"probe of {kind} made no device cell")
-    parent = (folder / "probe.mag").read_text()
-    child = (folder / f"{match.group(1)}.mag").read_text()
+    parent = (Path(folder) / "probe.mag").read_text()
+    child = (Path(folder) / f"{match.group(1)}.mag").read_text()
+    return parent, child
+
+
+def probe(kit, kind, params, cache_dir):
+    """Generate one device alone and return its DeviceShape, cached by parameters."""
+    device = kit.device(kind)
+    key = cache_key(kit, kind, params)
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return DeviceShape.from_json(json.loads(cache.read_text()))
+    parent, child = generate_alone(kit, kind, params, Path(cache_dir) / key)
     shape = shape_from_mag(child, parse_use_box(parent), device.polarity, kit.m1_mag_types)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(shape.to_json()))
+    return shape
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ResistorShape:
+    """A generated straight resistor in its own coordinates, nm, origin at the bbox lower left."""
+    width: int
+    height: int
+    ends: tuple           # metal1 of the bottom and the top terminal
+
+    def to_json(self):
+        return {"width": self.width, "height": self.height,
+                "ends": [[e.x0, e.y0, e.x1, e.y1] for e in self.ends]}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["width"], data["height"], tuple(Rect(*e) for e in data["ends"]))
+
+
+def resistor_from_mag(device_text, box, m1_types=("metal1",)):
+    layers = parse_mag(device_text)
+    metal = components([r for name in m1_types for r in layers.get(name, [])])
+    if len(metal) != 2:
+        raise MagicError(f"probe found {len(metal)} metal1 pieces on a resistor, not its two ends")
+    bottom, top = sorted(metal, key=lambda m: m.y0)
+    if bottom.y1 >= top.y0 or abs(bottom.cx - top.cx) > 10:
+        raise MagicError("the resistor's ends are not one above the other; only straight units are used")
+    dx, dy = -box.x0, -box.y0
+    return ResistorShape(width=box.width, height=box.height,
+                         ends=(bottom.moved(dx, dy), top.moved(dx, dy)))
+
+
+def probe_resistor(kit, params, cache_dir):
+    """Generate one resistor alone and return its ResistorShape, cached by parameters."""
+    key = cache_key(kit, "resistor", params)
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return ResistorShape.from_json(json.loads(cache.read_text()))
+    parent, child = generate_alone(kit, "resistor", params, Path(cache_dir) / key)
+    shape = resistor_from_mag(child, parse_use_box(parent), kit.m1_mag_types)
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(shape.to_json()))
     return shape

@@ -47,6 +47,7 @@ each kit.
 | mirror | simple NMOS or PMOS 1:N mirror of two-finger unit devices, dummies at both ends tied to the rail, inside the tap ring of its well | IN OUT VSS (NMOS), IN OUT VDD (PMOS) |
 | diff_pair | PMOS pair in an ABBA pattern of two-finger units with dummies at both ends and a shared source, in its n-well with an n+ ring | D1 D2 G1 G2 S VDD |
 | guard_ring | p+ substrate ring, n+ ring in n-well, and on SKY130 a deep n-well pocket; each is drawn around one small transistor so that the cell has a device to match | D G S and VSS, VDD, or PW and NW |
+| resistor_array | straight unit resistors (res_xhigh_po on SKY130, rppd on SG13G2) in a series string with a middle tap or in a parallel group, dummies at both ends tied to VSS, inside a substrate tap ring | A M B VSS (series), A B VSS (parallel) |
 
 The sizes are in willow/catalog.py. Gates are routed up and source and drain
 strips down to metal 2 tracks, and a net that needs both is joined on metal 3.
