@@ -164,6 +164,15 @@ def test_unit_value_against_the_model_card(kit_name, hand):
     assert simulated - shorter == pytest.approx(hand(w / 1000, 10) - hand(w / 1000, 4), rel=0.01)
 
 
+def test_units_sharing_a_run_equal_units_alone(tmp_path):
+    shared, alone = tmp_path / "shared", tmp_path / "alone"
+    first = resistor_ohms("sg13g2", 500, 3000, cache=shared, also=[(500, 7000), (500, 3000)])
+    assert len(list(shared.glob("*.json"))) == 2
+    assert resistor_ohms("sg13g2", 500, 7000, cache=shared) == resistor_ohms("sg13g2", 500, 7000, cache=alone)
+    assert first == resistor_ohms("sg13g2", 500, 3000, cache=alone)
+    assert first < resistor_ohms("sg13g2", 500, 7000, cache=alone)
+
+
 def test_missing_model_file_fails(tmp_path):
     kit = dataclasses.replace(get_kit("sky130"), model_lines=(f".lib {tmp_path}/none.lib tt",))
     with pytest.raises(ModelError):

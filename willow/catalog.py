@@ -85,8 +85,11 @@ def mirror_current_ua(kit, name):
 def resistors(kit):
     kit = get_kit(kit)
     w = kit.device("resistor").min_w
-    return [ResistorArray(kit, name, arrangement, w, l, count)
-            for name, arrangement, l, count in RESISTORS]
+    arrays = [ResistorArray(kit, name, arrangement, w, l, count)
+              for name, arrangement, l, count in RESISTORS]
+    for array in arrays:
+        array.companions = tuple((w, l) for _, _, l, _ in RESISTORS)
+    return arrays
 
 
 def cells(kit):

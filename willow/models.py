@@ -37,25 +37,23 @@ def resistor_line(kit, plus, minus, body, w, l):
     return f"{plus} {minus} {body} {kit.device('resistor').model} {resistor_size(kit, w, l)}"
 
 
-def unit_deck(kit, w, l):
-    return "\n".join([
-        f"* one bare {kit.device('resistor').model} unit, tt, 27 C",
-        *kit.model_lines,
-        ".temp 27",
-        f"Vprobe top 0 {PROBE_VOLTS}",
-        f"XR1 {resistor_line(kit, 'top', '0', '0', w, l)}",
-        ".control",
-        "op",
-        f"let unit = -{PROBE_VOLTS} / i(vprobe)",
-        "echo \"unit_ohms = $&unit\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
+def unit_deck(kit, sizes):
+    """One bare unit of each (w, l), each on its own source, in one run of the models."""
+    lines = [f"* bare {kit.device('resistor').model} units, tt, 27 C", *kit.model_lines, ".temp 27"]
+    for number, (w, l) in enumerate(sizes, start=1):
+        lines += [f"Vprobe{number} top{number} 0 {PROBE_VOLTS}",
+                  f"XR{number} {resistor_line(kit, f'top{number}', '0', '0', w, l)}"]
+    lines += [".control", "op"]
+    for number, _ in enumerate(sizes, start=1):
+        lines += [f"let unit{number} = -{PROBE_VOLTS} / i(vprobe{number})",
+                  f"echo \"unit_ohms {number} = $&unit{number}\""]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run_unit(kit, w, l, folder):
+def run_units(kit, sizes, folder):
+    """Resistance of each (w, l) in sizes, from one ngspice run in folder."""
     folder.mkdir(parents=True)
-    (folder / "unit.sp").write_text(unit_deck(kit, w, l))
+    (folder / "unit.sp").write_text(unit_deck(kit, sizes))
     (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -64,39 +62,54 @@ def run_unit(kit, w, l, folder):
     except FileNotFoundError as exc:
         raise ModelError("ngspice is not on PATH") from exc
     except subprocess.TimeoutExpired as exc:
-        raise ModelError(f"ngspice timed out on one {kit.name} resistor unit") from exc
+        raise ModelError(f"ngspice timed out on {kit.name} resistor units") from exc
     output = result.stdout + result.stderr
-    values = re.findall(r"^unit_ohms = (\S+)$", output, re.MULTILINE)
-    if result.returncode != 0 or len(values) != 1:
+    found = re.findall(r"^unit_ohms (\d+) = (\S+)$", output, re.MULTILINE)
+    if result.returncode != 0 or [int(n) for n, _ in found] != list(range(1, len(sizes) + 1)):
         raise ModelError(f"ngspice gave no unit resistance on {kit.name} (exit {result.returncode}):\n"
                          + output[-1500:])
-    try:
-        ohms = float(values[0])
-    except ValueError as exc:
-        raise ModelError(f"ngspice printed an unreadable unit resistance {values[0]!r}") from exc
-    if not ohms > 0:
-        raise ModelError(f"ngspice gave a unit resistance of {ohms} ohm")
-    return ohms
+    values = []
+    for _, text in found:
+        try:
+            ohms = float(text)
+        except ValueError as exc:
+            raise ModelError(f"ngspice printed an unreadable unit resistance {text!r}") from exc
+        if not ohms > 0:
+            raise ModelError(f"ngspice gave a unit resistance of {ohms} ohm")
+        values.append(ohms)
+    return values
 
 
-def resistor_ohms(kit, w, l, cache=None):
-    """Resistance of one unit at tt, 27 C and a small bias, cached under build/models."""
+def cache_path(kit, cache, w, l):
+    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kit.device('resistor').model}_w{w}_l{l}")
+    return cache / f"{key}.json"
+
+
+def resistor_ohms(kit, w, l, cache=None, also=()):
+    """Resistance of one unit at tt, 27 C and a small bias, cached under build/models.
+
+    Sizes in also that are not cached yet are simulated in the same run, since
+    loading the SKY130 models takes several seconds.
+    """
     kit = get_kit(kit)
     cache = Path(cache) if cache else CACHE
-    device = kit.device("resistor")
-    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{device.model}_w{w}_l{l}")
-    path = cache / f"{key}.json"
+    path = cache_path(kit, cache, w, l)
     if path.exists():
         return json.loads(path.read_text())["ohms"]
+    sizes = [(w, l)] + [size for size in dict.fromkeys(also)
+                        if size != (w, l) and not cache_path(kit, cache, *size).exists()]
 
     # one run folder per worker
     folder = cache / f"run_{os.getpid()}_{uuid.uuid4().hex[:8]}"
     try:
-        ohms = run_unit(kit, w, l, folder)
+        values = run_units(kit, sizes, folder)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
-    spare = path.with_suffix(f".{os.getpid()}.tmp")
-    spare.write_text(json.dumps({"ohms": ohms, "model": device.model, "w": w, "l": l}))
-    spare.replace(path)
-    return ohms
+    model = kit.device("resistor").model
+    for (size_w, size_l), ohms in zip(sizes, values):
+        target = cache_path(kit, cache, size_w, size_l)
+        spare = target.with_suffix(f".{os.getpid()}.tmp")
+        spare.write_text(json.dumps({"ohms": ohms, "model": model, "w": size_w, "l": size_l}))
+        spare.replace(target)
+    return values[0]

@@ -31,6 +31,7 @@ class ResistorArray(Primitive):
         if arrangement == "series" and count % 2:
             raise PrimitiveError(f"{name}: a series string with a middle tap needs an even count, not {count}")
         self.w, self.l, self.count = w, l, count
+        self.companions = ()    # other (w, l) sizes whose unit values one run may share
 
     def ports(self):
         if self.arrangement == "series":
@@ -57,7 +58,7 @@ class ResistorArray(Primitive):
         return units
 
     def unit_ohms(self):
-        return resistor_ohms(self.kit, self.w, self.l)
+        return resistor_ohms(self.kit, self.w, self.l, also=self.companions)
 
     def connections(self):
         """Nominal resistance (ohm) between each pair of terminals that the bench measures."""
