@@ -8,6 +8,7 @@ from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
 from .primitives.level_shifter import LevelShifter
 from .primitives.mirror import Mirror
+from .primitives.resistor_array import ResistorArray
 
 
 # Mirror sizes: name, polarity, finger width, length, ratio, reference units,
@@ -52,6 +53,16 @@ SHIFTERS = [
 ]
 
 
+# Resistor arrays: name, arrangement, unit length (nm), unit count. The unit
+# width is the kit resistor's smallest.
+RESISTORS = [
+    ("res_s_l10_x8", "series",   10000, 8),
+    ("res_s_l4_x4",  "series",    4000, 4),
+    ("res_p_l2_x4",  "parallel",  2000, 4),
+    ("res_p_l5_x2",  "parallel",  5000, 2),
+]
+
+
 # Each kit also gets its smallest mirror and pair, at the smallest finger width
 # and length that the row layout is used for.
 MIN_MIRRORS = [
@@ -89,6 +100,16 @@ def shifters(kit):
     return [LevelShifter(kit, *row) for row in rows]
 
 
+def resistors(kit):
+    kit = get_kit(kit)
+    w = kit.device("resistor").min_w
+    arrays = [ResistorArray(kit, name, arrangement, w, l, count)
+              for name, arrangement, l, count in RESISTORS]
+    for array in arrays:
+        array.companions = tuple((w, l) for _, _, l, _ in RESISTORS)
+    return arrays
+
+
 def cells(kit):
     kit = get_kit(kit)
     out = mirrors(kit)
@@ -98,6 +119,7 @@ def cells(kit):
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
     out += shifters(kit)
+    out += resistors(kit)
     return out
 
 
