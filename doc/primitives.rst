@@ -79,6 +79,37 @@ guarded device of a ring has one.
      - 0.5
      - one device in the pocket
      - SKY130
+   * - mim_w10_a4b4
+     - mim_array
+     - 10
+     - 10
+     - rows ABBA of two units, A:B = 4:4
+     - both
+   * - mim_w5_a2b4
+     - mim_array
+     - 5
+     - 5
+     - rows BAB of two units, A:B = 2:4
+     - both
+   * - mim_w15_a2b2
+     - mim_array
+     - 15
+     - 15
+     - rows ABBA of one unit, A:B = 2:2
+     - both
+
+For a MiM array, W and L are the plate sides of one unit capacitor, drawn by
+the kit's generator (cap_mim_m3_1 on SKY130, cap_cmim on SG13G2). Each active
+row belongs to one section, and the rows are placed as a palindrome, so each
+section's centroid is the array centre. Every top plate is tied by one stub to
+its section's track under its row, on metal 4 (SKY130) or TopMetal1 (SG13G2),
+and the bottom plates share one sheet of metal 3 (SKY130) or Metal5 (SG13G2),
+port BOT. The top plate wiring of a section therefore grows with its unit
+count. A ring of dummy units surrounds the active rows with both plates on
+VSS, on its own bottom plate metal tied to the substrate tap ring. Dummy
+plates on BOT would have added capacitance only to the section in the outer
+rows. The generator states each section's nominal value, its unit count times
+the model card's unit capacitance at tt, in the netlist header.
 
 The smallest sizes are W = 0.42 um with L = 0.26 um (NMOS) and 0.35 um (PMOS)
 on SKY130, and W = 0.15 um with L = 0.13 um on SG13G2. Below L = 0.26 um the

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import catalog
 from .kits import get_kit
+from .primitives.mim_array import SECTIONS, MimArray
 from .primitives.mirror import Mirror
 
 
@@ -43,9 +44,33 @@ def mirror_part(kit, mirror, index):
     return Part(lines, op=op)
 
 
+def mim_part(kit, array, index):
+    """One instance per section: 1 V AC on its top plate, current read at BOT."""
+    lines = [f"* {array.name}: each section's top plate driven, the others and VSS at ground"]
+    for section in SECTIONS:
+        tag = f"{index}{section.lower()}"
+        nodes = [f"t{tag}" if other == section else "0" for other in SECTIONS]
+        lines += [
+            f"Vt{tag} t{tag} 0 DC 0 AC 1",
+            f"Vb{tag} b{tag} 0 DC 0",
+            f"X{tag} {' '.join(nodes)} b{tag} 0 {array.name}",
+        ]
+    total = sum(array.counts)
+    tags = [f"{index}{section.lower()}" for section in SECTIONS]
+    ac = [f"let c{tag} = abs(imag(i(vb{tag}))) / (2 * pi * real(frequency))" for tag in tags]
+    ac.append(f"let sum{index} = " + " + ".join(f"c{tag}" for tag in tags))
+    for tag, count in zip(tags, array.counts):
+        ac += [
+            f"let error{tag} = (c{tag} / ({count} / {total} * sum{index}) - 1) * 100",
+            f"echo \"capacitor_error_pct = $&error{tag}\"",
+        ]
+    return Part(lines, ac=ac)
+
+
 # bench writer of each primitive class that the deck measures
 PARTS = {
     Mirror: mirror_part,
+    MimArray: mim_part,
 }
 
 

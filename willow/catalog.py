@@ -6,6 +6,7 @@
 from .kits import get_kit
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
+from .primitives.mim_array import MimArray
 from .primitives.mirror import Mirror
 
 
@@ -38,6 +39,14 @@ RINGS = [
     ("ring_dnw_16x16", "dnw", 16000, 16000),
     ("ring_dnw_20x16", "dnw", 20000, 16000),
     ("ring_dnw_28x20", "dnw", 28000, 20000),
+]
+
+# MiM arrays: name, unit width and length (nm), units of sections A and B,
+# units per row.
+MIMS = [
+    ("mim_w10_a4b4", 10000, 10000, (4, 4), 2),
+    ("mim_w5_a2b4",   5000,  5000, (2, 4), 2),
+    ("mim_w15_a2b2", 15000, 15000, (2, 2), 1),
 ]
 
 
@@ -79,4 +88,10 @@ def cells(kit):
     out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
+    out += mims(kit)
     return out
+
+
+def mims(kit):
+    kit = get_kit(kit)
+    return [MimArray(kit, name, w, l, counts, columns) for name, w, l, counts, columns in MIMS]

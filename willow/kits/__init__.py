@@ -23,6 +23,28 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    generator: str          # Magic gencell name
+    model: str              # SPICE subcircuit name, top plate first
+    min_size: int           # nm, smallest side the generator draws
+    max_size: int           # nm, largest side the generator draws
+    area_cap: float         # F per um2 of the model card at tt
+    perimeter_cap: float    # F per um of perimeter of the model card at tt
+    size_delta: int         # nm that the model card adds to each side
+    bottom: str             # layer of the bottom plate
+    top: str                # layer of the top plate
+    mag_top_types: tuple    # .mag layers that carry the top plate metal
+    tie_vias: tuple         # MagicCell via helpers from metal1 up to the bottom plate layer
+    params: str = ""        # extra gencell parameters
+
+    def unit_capacitance(self, w, l):
+        """Model card capacitance of one unit of w x l nm at tt, in farads."""
+        wc = (w + self.size_delta) / 1000.0
+        lc = (l + self.size_delta) / 1000.0
+        return self.area_cap * wc * lc + self.perimeter_cap * 2 * (wc + lc)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     signoff_kit: str
@@ -89,9 +111,17 @@ SKY130 = Kit(
         "pmos": Device("sky130::sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt",
                        "p", min_w=420, min_l=350, max_w=20000,
                        params="viasrc 100 viadrn 100 viagate 100"),
+        # models_capacitors.spice: sw_cap_mim_ca * (w + sw_cap_mim_dw) * (l + sw_cap_mim_dw),
+        # with 2 fF/um2 and 0.15 um from parameters_cap_nom.spice
+        "mim": Capacitor("sky130::sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1",
+                         min_size=2000, max_size=30000, area_cap=2e-15, perimeter_cap=0.0,
+                         size_delta=150, bottom="m3", top="m4",
+                         mag_top_types=("metal4", "via3", "mimcapcontact"),
+                         tie_vias=("via1", "via2")),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "m4": "metal4",
         "li": "locali", "mcon": "viali",
         "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
         "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
@@ -114,6 +144,11 @@ SKY130 = Kit(
         # deep n-well pocket
         "nwell_ring_width": 2000, "nwell_over_dnwell": 400,
         "pocket_to_nwell": 800,
+        # MiM arrays: top plate tracks and the spacing of unit plates; plates are
+        # wider than 3 um, so metal4 keeps the wide spacing of met4.5b. The dummy
+        # ring's metal3 keeps 1.4 um from the array's (capm.11 asks 1.34 um from a cap).
+        "mim_track_width": 500, "mim_top_space": 400, "mim_cap_space": 1200,
+        "mim_ring_gap": 1400,
     },
     spice_unit="",
     gds={
@@ -144,9 +179,19 @@ SG13G2 = Kit(
                        min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
         "pmos": Device("sg13g2::sg13_lv_pmos", "sg13_lv_pmos", "p",
                        min_w=150, min_l=130, max_w=20000, params="viasrc 0 viadrn 0 viagate 0 doports 0"),
+        # capacitors_mod.lib: cmim_core CJ = cap_carea (1.5 fF/um2 in cap_typ of
+        # cornerCAP.lib), CJSW = 40 aF/um. 'guard 1' would make it a cap_rfcmim, and
+        # 'upcontact 1' gives each unit a TopMetal1 tap of its bottom plate.
+        "mim": Capacitor("sg13g2::cap_cmim", "cap_cmim",
+                         min_size=2000, max_size=30000, area_cap=1.5e-15, perimeter_cap=40e-18,
+                         size_delta=0, bottom="m5", top="tm1",
+                         mag_top_types=("metal6", "via5", "mimcapcontact"),
+                         tie_vias=("via1", "via2", "via3", "via4"),
+                         params="guard 0 upcontact 1 doports 0"),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "via3": "via3", "m4": "metal4", "via4": "via4", "m5": "metal5", "tm1": "metal6",
         "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
         "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
         "nwell": "nwell",
@@ -163,6 +208,11 @@ SG13G2 = Kit(
         "tap_width": 600, "tap_contact": 160, "tap_m1": 460,
         "ring_to_device": 900,
         "nwell_over_ntap": 240,
+        "via3_size": 200, "via3_m3_pad": 390, "via3_m4_pad": 390,
+        "via4_size": 200, "via4_m4_pad": 390, "via4_m5_pad": 390,
+        # MiM arrays: TopMetal1 width and spacing set the tracks and the dummy ring gap
+        "mim_track_width": 1640, "mim_top_space": 1640, "mim_cap_space": 600,
+        "mim_ring_gap": 1640,
     },
     spice_unit="u",
     gds={

@@ -106,15 +106,8 @@ def shape_from_mag(device_text, box, polarity, m1_types=("metal1",)):
     )
 
 
-def probe(kit, kind, params, cache_dir):
-    """Generate one device alone and return its DeviceShape, cached by parameters."""
-    device = kit.device(kind)
-    words = " ".join(f"{key} {value}" for key, value in params.items())
-    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kind}_{words}_{device.params}")
-    cache = Path(cache_dir) / f"{key}.json"
-    if cache.exists():
-        return DeviceShape.from_json(json.loads(cache.read_text()))
-    folder = Path(cache_dir) / key
+def generate_alone(kit, device, words, folder, what):
+    """Run one generator cell alone in folder; return its .mag text and its parent's."""
     script = "\n".join([
         "load probe -silent",
         "box 0 0 0 0",
@@ -127,10 +120,83 @@ def probe(kit, kind, params, cache_dir):
     output = run_magic(kit, script, folder, "probe")
     match = re.search(r"PROBE-CHILD (\S+)", output)
     if not match:
-        raise MagicError(f"probe of {kind} made no device cell")
-    parent = (folder / "probe.mag").read_text()
-    child = (folder / f"{match.group(1)}.mag").read_text()
+        raise MagicError(f"probe of {what} made no device cell")
+    parent = (Path(folder) / "probe.mag").read_text()
+    child = (Path(folder) / f"{match.group(1)}.mag").read_text()
+    return child, parent
+
+
+def probe(kit, kind, params, cache_dir):
+    """Generate one device alone and return its DeviceShape, cached by parameters."""
+    device = kit.device(kind)
+    words = " ".join(f"{key} {value}" for key, value in params.items())
+    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_{kind}_{words}_{device.params}")
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return DeviceShape.from_json(json.loads(cache.read_text()))
+    child, parent = generate_alone(kit, device, words, Path(cache_dir) / key, kind)
     shape = shape_from_mag(child, parse_use_box(parent), device.polarity, kit.m1_mag_types)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(shape.to_json()))
+    return shape
+
+@dataclass(frozen=True)
+class CapacitorShape:
+    """A generated MiM unit in its own coordinates, nm, origin at the bbox lower left."""
+    width: int
+    height: int
+    cap: Rect             # capacitor layer
+    plate: Rect           # top plate metal over the contact
+    strip: Rect           # top metal tap of the bottom plate, right of the plate
+    top: Rect             # all top metal
+    bottom: Rect          # bottom plate metal
+
+    def to_json(self):
+        def r(rect):
+            return [rect.x0, rect.y0, rect.x1, rect.y1]
+        return {"width": self.width, "height": self.height,
+                **{key: r(getattr(self, key)) for key in ("cap", "plate", "strip", "top", "bottom")}}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["width"], data["height"],
+                   *(Rect(*data[key]) for key in ("cap", "plate", "strip", "top", "bottom")))
+
+
+def capacitor_shape_from_mag(device_text, box, top_types, bottom_type):
+    layers = parse_mag(device_text)
+    contact = layers.get("mimcapcontact", [])
+    cap = layers.get("mimcap", []) + contact
+    if not contact or not cap:
+        raise MagicError("probe found no MiM cap or contact")
+    pieces = components([r for name in top_types for r in layers.get(name, [])])
+    plates = [p for p in pieces if any(p.touches(c) for c in contact)]
+    strips = [p for p in pieces if p not in plates]
+    if len(plates) != 1 or len(strips) != 1:
+        raise MagicError(f"probe found {len(plates)} top plates and {len(strips)} bottom plate taps")
+    bottom = layers.get(bottom_type, [])
+    if not bottom:
+        raise MagicError(f"probe found no {bottom_type} bottom plate")
+    dx, dy = -box.x0, -box.y0
+    return CapacitorShape(
+        width=box.width, height=box.height,
+        cap=bounding(cap).moved(dx, dy), plate=plates[0].moved(dx, dy),
+        strip=strips[0].moved(dx, dy), top=bounding(pieces).moved(dx, dy),
+        bottom=bounding(bottom).moved(dx, dy),
+    )
+
+
+def probe_capacitor(kit, params, cache_dir):
+    """Generate one MiM unit alone and return its CapacitorShape, cached by parameters."""
+    device = kit.device("mim")
+    words = " ".join(f"{key} {value}" for key, value in params.items())
+    key = re.sub(r"[^A-Za-z0-9]+", "_", f"{kit.name}_mim_{words}_{device.params}")
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return CapacitorShape.from_json(json.loads(cache.read_text()))
+    child, parent = generate_alone(kit, device, words, Path(cache_dir) / key, "mim")
+    shape = capacitor_shape_from_mag(child, parse_use_box(parent), device.mag_top_types,
+                                     kit.layer(device.bottom))
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(shape.to_json()))
     return shape

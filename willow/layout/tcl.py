@@ -49,6 +49,18 @@ class MagicCell:
         self.paint("m3", centered(cx, cy, rules["via2_m3_pad"], rules["via2_m3_pad"]))
         self.paint("via2", centered(cx, cy, rules["via2_size"], rules["via2_size"]))
 
+    def via3(self, cx, cy):
+        rules = self.kit.rules
+        self.paint("m3", centered(cx, cy, rules["via3_m3_pad"], rules["via3_m3_pad"]))
+        self.paint("m4", centered(cx, cy, rules["via3_m4_pad"], rules["via3_m4_pad"]))
+        self.paint("via3", centered(cx, cy, rules["via3_size"], rules["via3_size"]))
+
+    def via4(self, cx, cy):
+        rules = self.kit.rules
+        self.paint("m4", centered(cx, cy, rules["via4_m4_pad"], rules["via4_m4_pad"]))
+        self.paint("m5", centered(cx, cy, rules["via4_m5_pad"], rules["via4_m5_pad"]))
+        self.paint("via4", centered(cx, cy, rules["via4_size"], rules["via4_size"]))
+
     def device(self, kind, name, x, y, **params):
         """Place a kit generator cell with its bounding box's lower left at (x, y)."""
         device = self.kit.device(kind)
