@@ -7,6 +7,7 @@ from .kits import get_kit
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
 from .primitives.level_shifter import LevelShifter
+from .primitives.mim_array import MimArray
 from .primitives.mirror import Mirror
 from .primitives.resistor_array import ResistorArray
 
@@ -40,6 +41,14 @@ RINGS = [
     ("ring_dnw_16x16", "dnw", 16000, 16000),
     ("ring_dnw_20x16", "dnw", 20000, 16000),
     ("ring_dnw_28x20", "dnw", 28000, 20000),
+]
+
+# MiM arrays: name, unit width and length (nm), units of sections A and B,
+# units per row.
+MIMS = [
+    ("mim_w10_a4b4", 10000, 10000, (4, 4), 2),
+    ("mim_w5_a2b4",   5000,  5000, (2, 4), 2),
+    ("mim_w15_a2b2", 15000, 15000, (2, 2), 1),
 ]
 
 
@@ -120,7 +129,13 @@ def cells(kit):
             if kind != "dnw" or kit.has_dnwell]
     out += shifters(kit)
     out += resistors(kit)
+    out += mims(kit)
     return out
+
+
+def mims(kit):
+    kit = get_kit(kit)
+    return [MimArray(kit, name, w, l, counts, columns) for name, w, l, counts, columns in MIMS]
 
 
 # Own layout rules and the primitive classes and kits they apply to (None: every

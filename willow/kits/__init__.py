@@ -24,6 +24,28 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    generator: str          # Magic gencell name
+    model: str              # SPICE subcircuit name, top plate first
+    min_size: int           # nm, smallest side the generator draws
+    max_size: int           # nm, largest side the generator draws
+    area_cap: float         # F per um2 of the model card at tt
+    perimeter_cap: float    # F per um of perimeter of the model card at tt
+    size_delta: int         # nm that the model card adds to each side
+    bottom: str             # layer of the bottom plate
+    top: str                # layer of the top plate
+    mag_top_types: tuple    # .mag layers that carry the top plate metal
+    tie_vias: tuple         # MagicCell via helpers from metal1 up to the bottom plate layer
+    params: str = ""        # extra gencell parameters
+
+    def unit_capacitance(self, w, l):
+        """Model card capacitance of one unit of w x l nm at tt, in farads."""
+        wc = (w + self.size_delta) / 1000.0
+        lc = (l + self.size_delta) / 1000.0
+        return self.area_cap * wc * lc + self.perimeter_cap * 2 * (wc + lc)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     signoff_kit: str
@@ -97,9 +119,17 @@ SKY130 = Kit(
         "resistor": Device("sky130::sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_0p69",
                            "r", min_w=690, min_l=500, max_w=690, width_in_model=True,
                            params="m 1 nx 1 guard 0 snake 0 dummy 0 full_metal 1 vias 1"),
+        # models_capacitors.spice: sw_cap_mim_ca * (w + sw_cap_mim_dw) * (l + sw_cap_mim_dw),
+        # with 2 fF/um2 and 0.15 um from parameters_cap_nom.spice
+        "mim": Capacitor("sky130::sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1",
+                         min_size=2000, max_size=30000, area_cap=2e-15, perimeter_cap=0.0,
+                         size_delta=150, bottom="m3", top="m4",
+                         mag_top_types=("metal4", "via3", "mimcapcontact"),
+                         tie_vias=("via1", "via2")),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "m4": "metal4",
         "li": "locali", "mcon": "viali",
         "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
         "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
@@ -124,6 +154,11 @@ SKY130 = Kit(
         "pocket_to_nwell": 800, "group_space": 3000,
         # resistor units
         "resistor_gap": 700, "resistor_pad": 400,
+        # MiM arrays: top plate tracks and the spacing of unit plates; plates are
+        # wider than 3 um, so metal4 keeps the wide spacing of met4.5b. The dummy
+        # ring's metal3 keeps 1.4 um from the array's (capm.11 asks 1.34 um from a cap).
+        "mim_track_width": 500, "mim_top_space": 400, "mim_cap_space": 1200,
+        "mim_ring_gap": 1400,
     },
     spice_unit="",
     gds={
@@ -159,9 +194,19 @@ SG13G2 = Kit(
         # the Metal2 minimum area, so the ends stay on Metal1
         "resistor": Device("sg13g2::rppd", "rppd", "r", min_w=500, min_l=500, max_w=20000,
                            params="m 1 nx 1 guard 0 snake 0 dummy 0 bar 0 full_metal 1 vias 0 doports 0"),
+        # capacitors_mod.lib: cmim_core CJ = cap_carea (1.5 fF/um2 in cap_typ of
+        # cornerCAP.lib), CJSW = 40 aF/um. 'guard 1' would make it a cap_rfcmim, and
+        # 'upcontact 1' gives each unit a TopMetal1 tap of its bottom plate.
+        "mim": Capacitor("sg13g2::cap_cmim", "cap_cmim",
+                         min_size=2000, max_size=30000, area_cap=1.5e-15, perimeter_cap=40e-18,
+                         size_delta=0, bottom="m5", top="tm1",
+                         mag_top_types=("metal6", "via5", "mimcapcontact"),
+                         tie_vias=("via1", "via2", "via3", "via4"),
+                         params="guard 0 upcontact 1 doports 0"),
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
+        "via3": "via3", "m4": "metal4", "via4": "via4", "m5": "metal5", "tm1": "metal6",
         "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
         "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
         "nwell": "nwell",
@@ -180,6 +225,11 @@ SG13G2 = Kit(
         "nwell_over_ntap": 240,
         # the generator's end pads are 0.46 x 0.16 um, under the 0.09 um2 of M1.d
         "resistor_gap": 600, "resistor_pad": 400,
+        "via3_size": 200, "via3_m3_pad": 390, "via3_m4_pad": 390,
+        "via4_size": 200, "via4_m4_pad": 390, "via4_m5_pad": 390,
+        # MiM arrays: TopMetal1 width and spacing set the tracks and the dummy ring gap
+        "mim_track_width": 1640, "mim_top_space": 1640, "mim_cap_space": 600,
+        "mim_ring_gap": 1640,
     },
     spice_unit="u",
     gds={

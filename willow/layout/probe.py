@@ -192,3 +192,68 @@ def probe_resistor(kit, params, cache_dir):
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(shape.to_json()))
     return shape
+
+
+# ------------------------------------------------------------------------------
+# MiM capacitors
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CapacitorShape:
+    """A generated MiM unit in its own coordinates, nm, origin at the bbox lower left."""
+    width: int
+    height: int
+    cap: Rect             # capacitor layer
+    plate: Rect           # top plate metal over the contact
+    strip: Rect           # top metal tap of the bottom plate, right of the plate
+    top: Rect             # all top metal
+    bottom: Rect          # bottom plate metal
+
+    def to_json(self):
+        def r(rect):
+            return [rect.x0, rect.y0, rect.x1, rect.y1]
+        return {"width": self.width, "height": self.height,
+                **{key: r(getattr(self, key)) for key in ("cap", "plate", "strip", "top", "bottom")}}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["width"], data["height"],
+                   *(Rect(*data[key]) for key in ("cap", "plate", "strip", "top", "bottom")))
+
+
+def capacitor_shape_from_mag(device_text, box, top_types, bottom_type):
+    layers = parse_mag(device_text)
+    contact = layers.get("mimcapcontact", [])
+    cap = layers.get("mimcap", []) + contact
+    if not contact or not cap:
+        raise MagicError("probe found no MiM cap or contact")
+    pieces = components([r for name in top_types for r in layers.get(name, [])])
+    plates = [p for p in pieces if any(p.touches(c) for c in contact)]
+    strips = [p for p in pieces if p not in plates]
+    if len(plates) != 1 or len(strips) != 1:
+        raise MagicError(f"probe found {len(plates)} top plates and {len(strips)} bottom plate taps")
+    bottom = layers.get(bottom_type, [])
+    if not bottom:
+        raise MagicError(f"probe found no {bottom_type} bottom plate")
+    dx, dy = -box.x0, -box.y0
+    return CapacitorShape(
+        width=box.width, height=box.height,
+        cap=bounding(cap).moved(dx, dy), plate=plates[0].moved(dx, dy),
+        strip=strips[0].moved(dx, dy), top=bounding(pieces).moved(dx, dy),
+        bottom=bounding(bottom).moved(dx, dy),
+    )
+
+
+def probe_capacitor(kit, params, cache_dir):
+    """Generate one MiM unit alone and return its CapacitorShape, cached by parameters."""
+    device = kit.device("mim")
+    key = cache_key(kit, "mim", params)
+    cache = Path(cache_dir) / f"{key}.json"
+    if cache.exists():
+        return CapacitorShape.from_json(json.loads(cache.read_text()))
+    parent, child = generate_alone(kit, "mim", params, Path(cache_dir) / key)
+    shape = capacitor_shape_from_mag(child, parse_use_box(parent), device.mag_top_types,
+                                     kit.layer(device.bottom))
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(shape.to_json()))
+    return shape
