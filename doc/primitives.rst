@@ -3,7 +3,8 @@ Willow primitives report
 ==========================
 
 The library draws every transistor primitive as one row of two-finger unit
-devices from the kits' own Magic generators. Gate contacts are routed up and
+devices from the kits' own Magic generators; the cascode mirror has two such
+rows, the mirror devices below and their cascodes above, in one guard ring. Gate contacts are routed up and
 source and drain strips down to horizontal metal 2 tracks, one track per net,
 and a net that appears on both sides is joined by a metal 3 column at the left
 end of the row. Dummy units at both ends have gate, source and drain on the
@@ -49,6 +50,72 @@ guarded device of a ring has one.
      - smallest
      - 1:2, one reference unit
      - both
+   * - cascode_n_w2_l1_x1
+     - cascode_mirror
+     - 2
+     - 1
+     - 1:1, one reference unit
+     - SKY130
+   * - cascode_n_w4_l2_x2
+     - cascode_mirror
+     - 4
+     - 2
+     - 1:2, one reference unit
+     - SKY130
+   * - cascode_n_w1_l0p5_x4
+     - cascode_mirror
+     - 1
+     - 0.5
+     - 1:4, two reference units
+     - SKY130
+   * - cascode_n_w1_l0p13_x1
+     - cascode_mirror
+     - 1
+     - 0.13
+     - 1:1, one reference unit
+     - SG13G2
+   * - cascode_n_w1_l0p18_x2
+     - cascode_mirror
+     - 1
+     - 0.18
+     - 1:2, one reference unit
+     - SG13G2
+   * - cascode_n_w0p5_l0p13_x4
+     - cascode_mirror
+     - 0.5
+     - 0.13
+     - 1:4, two reference units
+     - SG13G2
+   * - cascode_p_w2_l1_c0p5_x1
+     - cascode_mirror
+     - 2
+     - 1, cascodes 0.5
+     - 1:1, one reference unit
+     - both
+   * - cascode_p_w4_l2_c0p5_x2
+     - cascode_mirror
+     - 4
+     - 2, cascodes 0.5
+     - 1:2, one reference unit
+     - both
+   * - cascode_p_w1_l0p5_c0p35_x4
+     - cascode_mirror
+     - 1
+     - 0.5, cascodes 0.35
+     - 1:4, two reference units
+     - SKY130
+   * - cascode_p_w1_l0p5_c0p13_x4
+     - cascode_mirror
+     - 1
+     - 0.5, cascodes 0.13
+     - 1:4, two reference units
+     - SG13G2
+   * - cascode_n_min_x2, cascode_p_min_x2
+     - cascode_mirror
+     - smallest
+     - smallest
+     - 1:2, one reference unit
+     - both
    * - pair_w2_l1_u2, pair_w1_l2_u2
      - diff_pair
      - 2 and 1
@@ -79,6 +146,13 @@ guarded device of a ring has one.
      - 0.5
      - one device in the pocket
      - SKY130
+
+The cascode mirror sizes differ by kit. Each cell's bench sets the cascode
+gate at a fixed offset from the input, chosen to keep every device saturated
+over the corners. On SG13G2 such an offset exists only for NMOS of the
+shortest lengths and for PMOS with short cascodes over long mirror devices.
+The SKY130 PMOS cells have none at 125 C with a fast PMOS, where the
+gate-source voltage of pfet_01v8_lvt is below two saturation voltages.
 
 The smallest sizes are W = 0.42 um with L = 0.26 um (NMOS) and 0.35 um (PMOS)
 on SKY130, and W = 0.15 um with L = 0.13 um on SG13G2. Below L = 0.26 um the

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import catalog
 from .kits import get_kit
+from .primitives.cascode_mirror import CascodeMirror
 from .primitives.mirror import Mirror
 
 
@@ -43,9 +44,54 @@ def mirror_part(kit, mirror, index):
     return Part(lines, op=op)
 
 
+# The cascode gate follows V(IN) at a fixed offset per cell, from
+# catalog.cascode_offset_mv. Each offset is the middle of the band in which
+# every mirror and cascode finger has |VDS| above its saturation voltage (BSIM4
+# vdsat, PSP vdss) at the bench current in tt, ss, ff, sf and fs at -40, 27 and
+# 125 C, found by an ngspice sweep of the offset on the schematics. The band
+# is about 0.17 to 0.55 V for the SKY130 NMOS cells and 10 to 70 mV wide for
+# SG13G2. The SKY130 pfet_01v8_lvt cells and the smallest SG13G2 PMOS cell
+# have no band at every point: at fast PMOS and 125 C their gate-source
+# voltage is below the two saturation voltages together. The SKY130 PMOS
+# offsets are the middle of the band over the points that have one; the
+# smallest SG13G2 PMOS offset is the one with the least shortfall (2 mV).
+
+
+def cascode_part(kit, cascode, index):
+    kit = get_kit(kit)
+    current = catalog.mirror_current_ua(kit, cascode.name)
+    offset = catalog.cascode_offset_mv(kit, cascode.name) / 1000
+    lines = [f"* {cascode.name}: {current} uA into IN, OUT held at V(IN), "
+             f"VB {offset:g} V {'above' if cascode.polarity == 'n' else 'below'} V(IN)"]
+    if cascode.polarity == "n":
+        lines += [
+            f"I{index} vdd in{index} DC {current}u",
+            f"X{index} in{index} out{index} vb{index} 0 {cascode.name}",
+            f"Eb{index} follow{index} 0 in{index} 0 1",
+            f"Vb{index} vb{index} follow{index} {offset:g}",
+            f"E{index} hold{index} 0 in{index} 0 1",
+            f"Vout{index} hold{index} out{index} 0",
+        ]
+    else:
+        lines += [
+            f"I{index} in{index} 0 DC {current}u",
+            f"X{index} in{index} out{index} vb{index} vdd {cascode.name}",
+            f"Eb{index} follow{index} 0 in{index} 0 1",
+            f"Vb{index} follow{index} vb{index} {offset:g}",
+            f"E{index} hold{index} 0 in{index} 0 1",
+            f"Vout{index} out{index} hold{index} 0",
+        ]
+    op = [
+        f"let error{index} = (i(vout{index}) / ({cascode.ratio} * {current}e-6) - 1) * 100",
+        f"echo \"mirror_error_pct = $&error{index}\"",
+    ]
+    return Part(lines, op=op)
+
+
 # bench writer of each primitive class that the deck measures
 PARTS = {
     Mirror: mirror_part,
+    CascodeMirror: cascode_part,
 }
 
 

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 from .kits import get_kit
+from .primitives.cascode_mirror import CascodeMirror
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
 from .primitives.mirror import Mirror
@@ -19,6 +20,31 @@ MIRRORS = [
     ("mirror_p_w4_l2_x2",   "p", 4000, 2000, 2, 1, 5),
     ("mirror_p_w1_l0p5_x4", "p", 1000,  500, 4, 2, 5),
 ]
+
+# Cascode mirror sizes of each kit: name, polarity, finger width, mirror
+# length, cascode length, ratio, reference units, the input current of the
+# primitives bench (uA) and the bench's cascode bias offset from V(IN) (mV).
+# Sizes differ by kit because each must leave a bias window (see
+# willow.benches): the SG13G2 NMOS has one only at its shortest lengths, the
+# SG13G2 PMOS only with a short cascode over a long mirror device.
+CASCODES = {
+    "sky130": [
+        ("cascode_n_w2_l1_x1",         "n", 2000, 1000, 1000, 1, 1, 10, 400),
+        ("cascode_n_w4_l2_x2",         "n", 4000, 2000, 2000, 2, 1, 10, 380),
+        ("cascode_n_w1_l0p5_x4",       "n", 1000,  500,  500, 4, 2, 10, 385),
+        ("cascode_p_w2_l1_c0p5_x1",    "p", 2000, 1000,  500, 1, 1, 1, 105),
+        ("cascode_p_w4_l2_c0p5_x2",    "p", 4000, 2000,  500, 2, 1, 1, 30),
+        ("cascode_p_w1_l0p5_c0p35_x4", "p", 1000,  500,  350, 4, 2, 2, 135),
+    ],
+    "sg13g2": [
+        ("cascode_n_w1_l0p13_x1",      "n", 1000,  130,  130, 1, 1, 40, 295),
+        ("cascode_n_w1_l0p18_x2",      "n", 1000,  180,  180, 2, 1, 40, 275),
+        ("cascode_n_w0p5_l0p13_x4",    "n",  500,  130,  130, 4, 2, 40, 300),
+        ("cascode_p_w2_l1_c0p5_x1",    "p", 2000, 1000,  500, 1, 1, 10, 255),
+        ("cascode_p_w4_l2_c0p5_x2",    "p", 4000, 2000,  500, 2, 1, 20, 255),
+        ("cascode_p_w1_l0p5_c0p13_x4", "p", 1000,  500,  130, 4, 2, 40, 270),
+    ],
+}
 
 # Pair sizes: name, finger width, length, units per side.
 PAIRS = [
@@ -49,6 +75,18 @@ MIN_MIRRORS = [
 ]
 
 
+MIN_CASCODES = {
+    "sky130": [
+        ("cascode_n_min_x2", "n", 2, 1, 5, 365),
+        ("cascode_p_min_x2", "p", 2, 1, 1, 250),
+    ],
+    "sg13g2": [
+        ("cascode_n_min_x2", "n", 2, 1, 10, 285),
+        ("cascode_p_min_x2", "p", 2, 1, 5, 270),
+    ],
+}
+
+
 def mirror_rows(kit):
     kit = get_kit(kit)
     rows = list(MIRRORS)
@@ -58,22 +96,49 @@ def mirror_rows(kit):
     return rows
 
 
+def cascode_rows(kit):
+    """CASCODES and MIN_CASCODES ordered as mirror_rows, then cascode length and offset."""
+    kit = get_kit(kit)
+    rows = [(name, polarity, w, l, ratio, units, current, cascode_l, offset)
+            for name, polarity, w, l, cascode_l, ratio, units, current, offset in CASCODES[kit.name]]
+    for name, polarity, ratio, units, current, offset in MIN_CASCODES[kit.name]:
+        device = kit.device("nmos" if polarity == "n" else "pmos")
+        rows.append((name, polarity, device.min_w, device.min_l, ratio, units, current,
+                     device.min_l, offset))
+    return rows
+
+
 def mirrors(kit):
     kit = get_kit(kit)
     return [Mirror(kit, name, polarity, w, l, ratio, units)
             for name, polarity, w, l, ratio, units, _ in mirror_rows(kit)]
 
 
+def cascodes(kit):
+    kit = get_kit(kit)
+    return [CascodeMirror(kit, name, polarity, w, l, ratio, units, cascode_l)
+            for name, polarity, w, l, ratio, units, _, cascode_l, _ in cascode_rows(kit)]
+
+
 def mirror_current_ua(kit, name):
-    for row in mirror_rows(kit):
+    """Bench input current of a simple or cascode mirror."""
+    for row in mirror_rows(kit) + cascode_rows(kit):
         if row[0] == name:
             return row[6]
     raise KeyError(name)
 
 
+def cascode_offset_mv(kit, name):
+    """Bench cascode bias of a cascode mirror: VB - V(IN) for NMOS, V(IN) - VB for PMOS."""
+    for row in cascode_rows(kit):
+        if row[0] == name:
+            return row[8]
+    raise KeyError(name)
+
+
 def cells(kit):
     kit = get_kit(kit)
-    out = mirrors(kit)
+    out = mirrors(kit) + cascodes(kit)
     out += [DiffPair(kit, name, w, l, units) for name, w, l, units in PAIRS]
     pmos = kit.device("pmos")
     out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))

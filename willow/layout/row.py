@@ -102,6 +102,7 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
     track = rules["track_width"] + rules["track_space"]
     clear = max(rules["track_space"], rules["m1_space"] + 100)
     half_stub = rules["stub_width"] // 2
+    pad = rules["via1_m1_pad"]
     counts = {}
     for row in rows:
         for net in list(row.top_nets) + list(row.bottom_nets):
@@ -141,6 +142,13 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
                 target = bottom[net]
                 view.paint("m1", Rect(strip.cx - half_stub, target.y0, strip.cx + half_stub, strip.y0 + 50))
                 view.via1(strip.cx, target.cy)
+
+            # neighbouring via pads of one net closer than the metal1 space are joined
+            centres = [(net, strip.cx + x) for net, strip in zip(unit.strips, shape.terminals)]
+            for (net, left), (other, right) in zip(centres, centres[1:]):
+                if net == other and 0 < right - left - pad < rules["m1_space"]:
+                    cy = bottom[net].cy
+                    view.paint("m1", Rect(left, cy - pad // 2, right, cy + pad // 2))
 
         top = {}
         gate = shape.gate
