@@ -288,3 +288,56 @@ def test_devices_saturated_at_bench_bias(kit_name, name, tmp_path):
     print(f"{name}: estimate {low:.3f} to {high:.3f} V, sweep {min(inside):.3f} to {max(inside):.3f} V")
     assert min(inside) == pytest.approx(low, abs=0.03)
     assert max(inside) == pytest.approx(high, abs=0.03)
+
+
+# ------------------------------------------------------------------------------
+# Saturation at the fast, hot corners (schematic, bench bias, 125 C)
+# ------------------------------------------------------------------------------
+
+FAST_HOT = ["ff", "fs"]
+CORNER_RUNS = {}
+
+
+def corner_margins(kit_name, corner, folder):
+    """Least |VDS| - VDSAT over the used fingers of every cascode cell, one run per corner."""
+    if (kit_name, corner) in CORNER_RUNS:
+        return CORNER_RUNS[kit_name, corner]
+    kit = get_kit(kit_name)
+    key = "vdsat" if kit.name == "sky130" else "vdss"
+    models = (f".lib {SKY130_LIB} {corner}" if kit.name == "sky130" else f".lib cornerMOSlv.lib mos_{corner}")
+    lines = ["* cascode saturation at a fast, hot corner", models, ".temp 125", "Vdd vdd 0 1.1"]
+    saves = {}
+    for index, cascode in enumerate(catalog.cascodes(kit), start=1):
+        lines += [cascode.spice()] + cascode_part(kit, cascode, index).lines
+        roles = cascode.roles()
+        count = 2 * len(roles)
+        fingers = [f + 1 for f in range(count) if roles[f // 2] != "dummy"]
+        fingers += [count + f for f in fingers]
+        prefix = "m" if kit.name == "sky130" else "n"
+        model = kit.device(cascode.kind).model
+        saves[cascode.name] = [f"@{prefix}.x{index}.xm{f}.{prefix}{model}" for f in fingers]
+    wanted = [f"{name}[{quantity}]" for names in saves.values() for name in names for quantity in ("vds", key)]
+    lines += [".control", "save " + " ".join(wanted), "op"] + [f"print {w}" for w in wanted]
+    lines += [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    code, output = run_deck(folder, "\n".join(lines) + "\n", kit_name)
+    assert code == 0, output[-2000:]
+
+    def read(name):
+        found = re.search(rf"^{re.escape(name.lower())} = (\S+)", output, re.MULTILINE | re.IGNORECASE)
+        assert found, f"{name} not printed"
+        return abs(float(found.group(1)))
+
+    margins = {cell: min(read(f"{n}[vds]") - read(f"{n}[{key}]") for n in names)
+               for cell, names in saves.items()}
+    CORNER_RUNS[kit_name, corner] = margins
+    return margins
+
+
+@pytest.mark.parametrize("kit_name, name", [(kit, cascode.name) for kit in KITS
+                                            for cascode in catalog.cascodes(kit)])
+def test_saturated_at_fast_hot_corners(kit_name, name, tmp_path_factory):
+    for corner in FAST_HOT:
+        folder = tmp_path_factory.mktemp(f"{kit_name}_{corner}")
+        margin = corner_margins(kit_name, corner, folder)[name]
+        assert margin > 0, f"{name} at {corner}, 125 C: a finger is {-margin * 1000:.0f} mV out of saturation"

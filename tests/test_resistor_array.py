@@ -174,7 +174,7 @@ def test_units_sharing_a_run_equal_units_alone(tmp_path):
 
 
 def test_missing_model_file_fails(tmp_path):
-    kit = dataclasses.replace(get_kit("sky130"), model_lines=(f".lib {tmp_path}/none.lib tt",))
+    kit = dataclasses.replace(get_kit("sky130"), model_libs=((f"{tmp_path}/none.lib", "tt"),))
     with pytest.raises(ModelError):
         resistor_ohms(kit, 690, 10000, cache=tmp_path)
     assert not list(tmp_path.glob("*.json"))

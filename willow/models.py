@@ -7,11 +7,11 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import uuid
 from pathlib import Path
 
 from .kits import get_kit
+from .simulate import SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "models"
@@ -39,7 +39,7 @@ def resistor_line(kit, plus, minus, body, w, l):
 
 def unit_deck(kit, sizes):
     """One bare unit of each (w, l), each on its own source, in one run of the models."""
-    lines = [f"* bare {kit.device('resistor').model} units, tt, 27 C", *kit.model_lines, ".temp 27"]
+    lines = [f"* bare {kit.device('resistor').model} units, tt, 27 C", ".temp 27"]
     for number, (w, l) in enumerate(sizes, start=1):
         lines += [f"Vprobe{number} top{number} 0 {PROBE_VOLTS}",
                   f"XR{number} {resistor_line(kit, f'top{number}', '0', '0', w, l)}"]
@@ -52,22 +52,13 @@ def unit_deck(kit, sizes):
 
 def run_units(kit, sizes, folder):
     """Resistance of each (w, l) in sizes, from one ngspice run in folder."""
-    folder.mkdir(parents=True)
-    (folder / "unit.sp").write_text(unit_deck(kit, sizes))
-    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=120, stdin=subprocess.DEVNULL, env=env)
-    except FileNotFoundError as exc:
-        raise ModelError("ngspice is not on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise ModelError(f"ngspice timed out on {kit.name} resistor units") from exc
-    output = result.stdout + result.stderr
+        output = run_ngspice(kit, unit_deck(kit, sizes), folder)
+    except SimulationError as exc:
+        raise ModelError(f"ngspice gave no unit resistance on {kit.name}: {exc}") from exc
     found = re.findall(r"^unit_ohms (\d+) = (\S+)$", output, re.MULTILINE)
-    if result.returncode != 0 or [int(n) for n, _ in found] != list(range(1, len(sizes) + 1)):
-        raise ModelError(f"ngspice gave no unit resistance on {kit.name} (exit {result.returncode}):\n"
-                         + output[-1500:])
+    if [int(n) for n, _ in found] != list(range(1, len(sizes) + 1)):
+        raise ModelError(f"ngspice gave no unit resistance on {kit.name}:\n" + output[-1500:])
     values = []
     for _, text in found:
         try:

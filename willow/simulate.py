@@ -18,11 +18,9 @@ class SimulationError(RuntimeError):
 
 def model_lines(kit, corner="tt"):
     kit = get_kit(kit)
-    if kit.name == "sky130":
-        return [f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"]
-    if kit.name == "sg13g2":
-        return [f".lib cornerMOSlv.lib mos_{corner}"]
-    raise SimulationError(f"no models for kit {kit.name}")
+    if not kit.model_libs:
+        raise SimulationError(f"no models for kit {kit.name}")
+    return [f".lib {path} {section.format(corner=corner)}" for path, section in kit.model_libs]
 
 
 def run_ngspice(kit, deck, folder, corner="tt", timeout=120):
@@ -35,10 +33,11 @@ def run_ngspice(kit, deck, folder, corner="tt", timeout=120):
     title, rest = deck.split("\n", 1)
     text = "\n".join([title] + model_lines(kit, corner)) + "\n" + rest
     (folder / "deck.sp").write_text(text)
+    # the kit's .spiceinit finds its files through PDK_ROOT and PDK
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=PDK_ROOT)
-    if kit.name == "sg13g2":
-        shutil.copyfile(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-        env["PDK"] = "ihp-sg13g2"
+    if kit.spiceinit:
+        shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+        env["PDK"] = Path(kit.spiceinit).parents[2].name
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=env)

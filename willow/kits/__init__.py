@@ -59,8 +59,8 @@ class Kit:
     m1_mag_types: tuple = ("metal1",)   # .mag layers that carry metal1
     has_li: bool = False
     has_dnwell: bool = False
-    model_lines: tuple = ()     # deck lines that load the typical models
-    spiceinit: tuple = ()       # .spiceinit lines that the models need
+    model_libs: tuple = ()      # (library file, section) pairs; {corner} is the MOS corner
+    spiceinit: str = ""         # the kit's .spiceinit, copied beside every deck
 
     def device(self, kind):
         if kind not in self.devices:
@@ -172,7 +172,7 @@ SKY130 = Kit(
     m1_mag_types=("metal1", "viali", "via1"),
     has_li=True,
     has_dnwell=True,
-    model_lines=(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",),
+    model_libs=((f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice", "{corner}"),),
 )
 
 
@@ -242,8 +242,10 @@ SG13G2 = Kit(
         "m1_label": (8, 25), "m2_label": (10, 25), "m3_label": (30, 25),
     },
     m1_mag_types=("metal1", "ndiffc", "pdiffc", "polycont", "via1"),
-    model_lines=(f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ",),
-    spiceinit=(f"osdi '{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'",),
+    model_libs=((f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", "mos_{corner}"),
+                (f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib", "res_typ"),
+                (f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib", "cap_typ")),
+    spiceinit=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
 )
 
 
