@@ -31,7 +31,8 @@ CHECKS  = $(PYTHON) -m willow.checks all $(foreach kit,$(KITS),--kit $(kit)) --b
 checks: layouts
 	$(CHECKS)
 
-signoff: layouts
+# every configuration runs even after one fails, and each prints its wall time
+define SIGNOFF
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
@@ -39,11 +40,15 @@ signoff: layouts
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
+endef
+
+signoff: layouts
+	$(SIGNOFF)
 
 test: layouts
 	$(PYTHON) -m pytest -q
 	$(CHECKS)
-	@$(MAKE) --no-print-directory signoff
+	$(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ pending row under which it will come.
      - A pocket dummy tied to VSS forward-biases the isolated p-well. At ff, 125 C, 1.32 V the follower gain fell from 0.99 to 0.41 and each follower drew 49 uA more.
      - serious
      - Dummies and the p+ ring inside a pocket tie to that pocket's source. Each follower is split over two pockets placed ABBA (section 3.2).
-     - Row shifter_gain at 125 C (``primitives_sky130:spec``). Pocket-tie rule check (``willow:rules:pocket_ties``). Study supply current at Y = VDD - 0.15 V (``willow:sizing:sky130``).
+     - Row shifter_gain at 125 C, met on both kits (section 4 of the Willow primitives report). The pocket-tie rule check on every SKY130 level shifter in ``make test``, with test layouts of a dummy and of a ring tied to VSS. Study supply current at Y = VDD - 0.15 V (``willow:sizing:sky130``).
    * - 9
      - The start-up ratio cannot show an injector that stays on, and two zero currents also give a ratio near one. An lvt PMOS of W/L 5/0.35 leaks 2.2 uA at ff, 125 C, 1.32 V.
      - minor
@@ -115,8 +115,9 @@ Willow conveyor architecture in the failing case column.
 3. Coverage so far
 ==================
 
-The library so far holds the layout kernel and the mirror, diff_pair and
-guard_ring primitives. None of the findings or cases has its test yet. The
-mirror_ratio row of the primitive tables is the only row measured so far, and
-it covers none of them. Each covering test comes with a later part under the
+The library now holds all seven primitives on both kits. Finding 8 is the
+only one whose part is built: its shifter_gain row and its pocket-tie rule
+check run in CI, and its study figure comes with the sizing study. The other
+findings and both second-review cases belong to the conveyor, its benches and
+its sizing study, and each covering test comes with that part under the
 pending row named in the tables above.

@@ -2,20 +2,22 @@
 Willow primitives report
 ==========================
 
-The library draws every transistor primitive as one row of two-finger unit
-devices from the kits' own Magic generators; the cascode mirror has two such
-rows, the mirror devices below and their cascodes above, in one guard ring. Gate contacts are routed up and
-source and drain strips down to horizontal metal 2 tracks, one track per net,
-and a net that appears on both sides is joined by a metal 3 column at the left
-end of the row. Dummy units at both ends have gate, source and drain on the
-body rail, which is tied on both sides to the tap ring of the row's well.
+The library draws every transistor primitive as rows of two-finger unit
+devices from the kits' own Magic generators, inside the tap ring of the
+devices' well. Gate contacts are routed up and source and drain strips down to
+horizontal metal 2 tracks, one track per net, and a net with more than one
+track is joined by a metal 3 column at the left end of the rows. Dummy units
+at both ends of every row have gate, source and drain on the body rail, which
+is tied on both sides to the tap ring. Resistors and MiM capacitors are kit
+generator cells placed as arrays with dummy units and a substrate tap ring.
 
 1. Cells
 ========
 
 Every cell below is built on both kits unless the kit column says otherwise.
-Widths are per finger. Mirror and pair units have two fingers, and the
-guarded device of a ring has one.
+Widths are per finger. Mirror, cascode, pair and follower units have two
+fingers, and the guarded device of a ring has one. For the arrays, W and L
+are those of one unit.
 
 .. list-table:: Primitive cells
    :header-rows: 1
@@ -146,6 +148,30 @@ guarded device of a ring has one.
      - 0.5
      - one device in the pocket
      - SKY130
+   * - shifter_w4_l1_u2
+     - level_shifter
+     - 4
+     - 1
+     - 2 units per follower, 3 uA
+     - both
+   * - shifter_w2_l2_u4
+     - level_shifter
+     - 2
+     - 2
+     - 4 units per follower, 3 uA
+     - both
+   * - shifter_w1_l0p5_u2
+     - level_shifter
+     - 1
+     - 0.5
+     - 2 units per follower, 3 uA
+     - both
+   * - shifter_min_u2
+     - level_shifter
+     - smallest
+     - smallest
+     - 2 units per follower, 3 uA
+     - both
    * - res_s_l10_x8
      - resistor_array
      - smallest
@@ -189,30 +215,27 @@ guarded device of a ring has one.
      - rows ABBA of one unit, A:B = 2:2
      - both
 
-For a MiM array, W and L are the plate sides of one unit capacitor, drawn by
-the kit's generator (cap_mim_m3_1 on SKY130, cap_cmim on SG13G2). Each active
-row belongs to one section, and the rows are placed as a palindrome, so each
-section's centroid is the array centre. Every top plate is tied by one stub to
-its section's track under its row, on metal 4 (SKY130) or TopMetal1 (SG13G2),
-and the bottom plates share one sheet of metal 3 (SKY130) or Metal5 (SG13G2),
-port BOT. The top plate wiring of a section therefore grows with its unit
-count. A ring of dummy units surrounds the active rows with both plates on
-VSS, on its own bottom plate metal tied to the substrate tap ring. Dummy
-plates on BOT would have added capacitance only to the section in the outer
-rows. The generator states each section's nominal value, its unit count times
-the model card's unit capacitance at tt, in the netlist header.
-
-The cascode mirror sizes differ by kit. Each cell's bench sets the cascode
-gate at a fixed offset from the input, chosen to keep every device saturated
-over the corners. On SG13G2 such an offset exists only for NMOS of the
-shortest lengths and for PMOS with short cascodes over long mirror devices.
-The SKY130 PMOS cells have none at 125 C with a fast PMOS, where the
-gate-source voltage of pfet_01v8_lvt is below two saturation voltages.
-
 The smallest sizes are W = 0.42 um with L = 0.26 um (NMOS) and 0.35 um (PMOS)
 on SKY130, and W = 0.15 um with L = 0.13 um on SG13G2. Below L = 0.26 um the
 SKY130 NMOS generator places every other gate contact under the channel,
 which the row layout cannot route, so the library refuses those lengths.
+
+A cascode mirror has two matched rows in one ring, the mirror devices below
+and their cascodes above, with the same unit pattern. The cascode gate VB
+comes from outside. Its sizes differ by kit, and on both kits the PMOS cells
+but the smallest have a cascode shorter than the mirror device, because the
+headroom of a low-voltage cascode is the mirror device's gate-source voltage,
+which must hold both saturation voltages.
+
+A level shifter holds two NMOS source followers and their sinks, which mirror
+the current into IBN 1:1 in a row ordered A B R R B A with dummies. On SKY130
+each follower is split over two deep n-well pockets, placed A B B A. The four
+pockets share their n-well walls and one deep n-well, tied to VDD, and each
+pocket's p+ ring, dummies and follower body are on that follower's source.
+The sinks sit in the substrate below the pockets, and a channel of metal 2
+buses between them joins the pockets and the sinks. On SG13G2 the followers
+sit in the substrate in one row, A B B A with dummies on VSS, above the sink
+row in the same ring.
 
 A resistor array is one row of straight unit resistors, res_xhigh_po of
 0.69 um width on SKY130 and rppd of 0.5 um width on SG13G2, with one dummy
@@ -221,11 +244,51 @@ neighbouring units on metal 1 alternately at the top and the bottom ends, and
 has the terminals A, M (the middle tap) and B. A parallel group joins all top
 ends to A and all bottom ends to B. The dummies have both ends strapped to the
 tap ring (VSS). On SG13G2 the EXTBlock layer, which Magic does not write, is
-added to the GDS over the units. The generator states the value between each
-pair of terminals from one unit simulated with the kit's model at tt, 27 C and
-0.1 V, and writes these values into the schematic's header.
+added to the GDS over the units.
 
-The stated values are listed below in kilohms.
+A MiM array has units of cap_mim_m3_1 (SKY130) or cap_cmim (SG13G2). Each
+active row belongs to one section, and the rows are placed as a palindrome,
+so each section's centroid is the array centre. Every top plate is tied by one
+stub to its section's track under its row, on metal 4 (SKY130) or TopMetal1
+(SG13G2), and the bottom plates share one sheet of metal 3 (SKY130) or Metal5
+(SG13G2), port BOT. A ring of dummy units surrounds the active rows with both
+plates on VSS, on its own bottom plate metal tied to the substrate tap ring.
+Dummy plates on BOT would add capacitance only to the section in the outer
+rows.
+
+2. Stated values
+================
+
+Each generator of a level shifter, resistor array or MiM array states the
+nominal value that its bench row is judged against, in the header of the
+rendered netlist. A follower's shift is simulated on the schematic at tt,
+27 C, VDD = 1.2 V, with its input at 1.05 V and 3 uA into IBN. A resistor
+value is one unit simulated with the kit's model at tt, 27 C and 0.1 V, times
+the connection's unit count. A MiM section's value is its unit count times
+the model card's unit capacitance at tt.
+
+The stated shifts are listed below in volts.
+
+.. list-table:: Stated shifts of the level shifters (V)
+   :header-rows: 1
+
+   * - Cell
+     - SKY130
+     - SG13G2
+   * - shifter_w4_l1_u2
+     - 0.569
+     - 0.304
+   * - shifter_w2_l2_u4
+     - 0.586
+     - 0.322
+   * - shifter_w1_l0p5_u2
+     - 0.646
+     - 0.373
+   * - shifter_min_u2
+     - 0.640
+     - 0.538
+
+The stated resistor values are listed below in kilohms.
 
 .. list-table:: Stated values of the resistor arrays (kohm)
    :header-rows: 1
@@ -251,47 +314,111 @@ The stated values are listed below in kilohms.
      - 7.8849
      - 1.3395
 
-2. Results
+3. Results
 ==========
 
-The figures below come from ``make test`` on 2026-12-24, which ran
-``signoff run`` on signoff/primitives_sky130.toml and
-signoff/primitives_sg13g2.toml on the tree of the commit that added this
-report. Both ended SIGNOFF OPEN, with only the spec rows of primitives not yet
-built left open.
+The figures below come from one CI run of commit 930f746: ``.ci/run`` on a
+fresh clone with an empty HOME, held to 2 cores with taskset, on 2026-12-24.
+It ran ``signoff run`` on signoff/primitives_sky130.toml and
+signoff/primitives_sg13g2.toml on the extracted netlists with resistance and
+capacitance, and both ended SIGNOFF PASS. The primitives bench samples no
+mismatch, so the mirror and capacitor errors are those of the extracted
+wiring.
 
 .. list-table:: Sign-off of the primitive cells
    :header-rows: 1
 
-   * - Check
+   * - Check or row
      - SKY130
      - SG13G2
    * - DRC (KLayout deck, and Magic on SKY130)
-     - 21 of 21 cells clean
-     - 18 of 18 cells clean
+     - 40 of 40 cells clean
+     - 37 of 37 cells clean
    * - LVS
-     - 21 of 21 cells match
-     - 18 of 18 cells match
-   * - Extraction
-     - resistance and capacitance
-     - resistance and capacitance
-   * - mirror_ratio, worst of 8 mirrors at 42 points
-     - 0.037 % (ff, -40 C, 1.1 V)
-     - 0.027 % (ff, -40 C, 1.1 V)
+     - 40 of 40 cells match
+     - 37 of 37 cells match
+   * - mirror_ratio (limit +/-1.5 %), 16 mirrors at 42 points
+     - -0.035 to +0.037 %
+     - -0.219 to +0.035 %
+   * - shifter_gain (at least 0.75), 8 followers at 42 points
+     - 0.9654 (fs, -40 C, 1.1 V)
+     - 0.8364 (ff, 125 C, 1.1 V)
+   * - resistor_value (limit +/-2 %), 8 connections at tt
+     - -0.44 to +0.30 %
+     - +0.23 to +1.24 %
+   * - capacitor_ratio (limit +/-1 %), 6 sections at tt
+     - -0.022 to +0.044 %
+     - -0.051 to +0.051 %
+   * - faults (a removed pair dummy, a ring gap)
+     - both caught
+     - both caught
+   * - wall time of the configuration
+     - 175 s
+     - 109 s
 
-The mirror_ratio row holds the output drain at the input's voltage and samples
-no mismatch, so its error is the drop in the extracted wiring. It is small
-because every unit is the same generator cell and the branch currents, 2 to
-40 uA, drop little across that wiring.
+The whole ``make test`` of that run took 487 s, of which the unit tests took
+122 s. The figures of every cell are listed in section 6.
 
-3. Own layout rule checks
+The SG13G2 resistor errors are all positive and largest for the shortest
+units (+1.24 % for res_p_l2_x4, 289 ohm stated). Magic's extraction adds about
+15 ohm at each end contact, while the kit's model, with postsim=1 as the
+extracted netlist instantiates it, takes only about 9 ohm off its own end
+resistance.
+A parallel group of rppd units shorter than about 1 um would pass +2 %.
+
+The capacitor_ratio row judges the sections against each other. Their
+absolute capacitance is above the stated value because the measurement
+includes the wiring. The table below gives the section capacitances from a
+second ngspice run of that CI run's tt deck and extracted netlists, with each
+section's capacitance printed.
+
+.. list-table:: MiM section capacitance, measured and stated (fF)
+   :header-rows: 1
+
+   * - Cell, section
+     - SKY130 measured
+     - SKY130 stated
+     - SG13G2 measured
+     - SG13G2 stated
+   * - mim_w10_a4b4, A
+     - 871.3
+     - 824.2
+     - 626.3
+     - 606.4
+   * - mim_w10_a4b4, B
+     - 871.7
+     - 824.2
+     - 626.9
+     - 606.4
+   * - mim_w5_a2b4, A
+     - 114.1
+     - 106.1
+     - 82.7
+     - 76.6
+   * - mim_w5_a2b4, B
+     - 228.1
+     - 212.2
+     - 165.5
+     - 153.2
+   * - mim_w15_a2b2, A
+     - 964.0
+     - 918.1
+     - 691.5
+     - 679.8
+   * - mim_w15_a2b2, B
+     - 964.3
+     - 918.1
+     - 691.9
+     - 679.8
+
+4. Own layout rule checks
 =========================
 
 The package willow.checks reads each built GDS with klayout.db, finds every
 gate finger as poly over diffusion, and traces its gate, source and drain nets
 through the contact, metal and via stack. A finger whose three terminals are
 on one net is a dummy. A check that cannot read its file, finds no top cell or
-lacks the device layers fails, as does a rule that finds nothing to judge.
+lacks the layers it needs fails, as does a rule that finds nothing to judge.
 
 The rules and the cells they run on are listed below.
 
@@ -304,7 +431,7 @@ The rules and the cells they run on are listed below.
    * - pair_dummies
      - the first and last finger of every row of two or more fingers are
        dummies; a row ends where a tap lies between two fingers
-     - mirrors and pairs, and cascode mirrors and level shifters once built
+     - mirrors, cascode mirrors, pairs and level shifters
    * - guard_ring
      - every transistor's diffusion lies in a hole of the merged tap of its
        body type (p+ for NMOS, n+ for PMOS); on SKY130 every deep n-well
@@ -315,10 +442,74 @@ The rules and the cells they run on are listed below.
        the net of one terminal of each follower finger, the other terminal is
        on another net, the pocket holds a follower, and the ring is not on the
        substrate tie's net
-     - level shifters on SKY130, once built
+     - level shifters on SKY130
+   * - sg13g2_lu_b
+     - every point of N+ Activ outside NWell lies within 20 um of a pSD
+       substrate tie (LU.b), measured against a circle
+     - every SG13G2 cell
+   * - sg13g2_wide_metal
+     - the spacings beside wide lines: M1.e, M1.f, M2.e to M5.e, M2.f to M5.f
+       and TM2.bR, each with its width and parallel-run conditions
+     - every SG13G2 cell
 
-``make checks`` runs every rule on every built cell that the catalog lists for
-it, and ``make test`` runs it after the unit tests. On the tree of the commit
-that added this section it ran 63 rule runs on 39 cells of both kits in
-0.7 s and found no violation. The planted faults of a removed pair dummy and a
-ring gap are caught by these checks on both kits.
+``make test`` runs every rule on every built cell that the catalog lists for
+it. In the CI run of section 3 it made 189 rule runs on 70 cells of both kits
+in 2.6 s and found no violation. The planted faults of a removed pair dummy
+and a ring gap are caught by these checks on both kits.
+
+The tests of the two SG13G2 rules draw cases just inside and just past each
+limit and run the kit's own KLayout deck on the same layouts. The verdicts
+agree on every case but two LU.b cases, where the kit's deck is more lenient
+than the rule as written. The deck passes a whole N+ area once any part of it
+lies within reach of a tie, so an area that straddles 20 um passes, and it
+grows the ties by an octagon, which reaches up to 21.65 um between its axes
+and diagonals. The own check keeps the rule as written, and its tests state
+both differences.
+
+5. Known limits
+===============
+
+The cascode mirror's bench sets VB at a fixed offset from V(IN), chosen from
+an offset sweep on the schematics so that every mirror and cascode finger is
+saturated. With IN on the mirror gate, every finger is saturated only if the
+mirror device's gate-source voltage holds both saturation voltages. At 125 C
+with a fast PMOS the SKY130 pfet_01v8_lvt falls short at any VB, and so does
+the smallest SG13G2 PMOS cell. The unit test of saturation at ff and fs,
+125 C, run at commit 930f746, found the cells below out of saturation. They
+are listed as misses in signoff/pending. The mirror_ratio row still holds,
+because it holds OUT at V(IN), where both branches are alike.
+
+.. list-table:: Cascode mirrors out of saturation at 125 C
+   :header-rows: 1
+
+   * - Cell
+     - Kit
+     - Worst shortfall
+   * - cascode_p_w2_l1_c0p5_x1
+     - SKY130
+     - 55 mV at ff
+   * - cascode_p_w4_l2_c0p5_x2
+     - SKY130
+     - 37 mV at fs
+   * - cascode_p_w1_l0p5_c0p35_x4
+     - SKY130
+     - 173 mV at ff
+   * - cascode_p_min_x2
+     - SKY130
+     - 280 mV at ff
+   * - cascode_p_min_x2
+     - SG13G2
+     - 2 mV at ff
+
+A level shift between IN and the mirror gate, or a higher current density in
+the mirror device, would widen the headroom. The conveyor's folded-cascode
+mirror is a PMOS low-voltage cascode, so its sizing must answer this.
+
+6. Figures of every cell
+========================
+
+The tables below are generated from the run of section 3 by
+``python3 -m willow.report``. Each gives, for every cell of a row, the least
+and greatest figure over the row's points and where each occurred.
+
+.. include:: primitives_results.rst

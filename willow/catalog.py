@@ -24,6 +24,13 @@ MIRRORS = [
     ("mirror_p_w1_l0p5_x4", "p", 1000,  500, 4, 2, 5),
 ]
 
+# Each kit also gets its smallest mirror, cascode mirror, pair and level
+# shifter, at the smallest finger width and length that the row layout is used for.
+MIN_MIRRORS = [
+    ("mirror_n_min_x2", "n", 2, 1, 5),
+    ("mirror_p_min_x2", "p", 2, 1, 2),
+]
+
 # Cascode mirror sizes of each kit: name, polarity, finger width, mirror
 # length, cascode length, ratio, reference units, the input current of the
 # primitives bench (uA) and the bench's cascode bias offset from V(IN) (mV).
@@ -49,6 +56,17 @@ CASCODES = {
     ],
 }
 
+MIN_CASCODES = {
+    "sky130": [
+        ("cascode_n_min_x2", "n", 2, 1, 5, 365),
+        ("cascode_p_min_x2", "p", 2, 1, 1, 250),
+    ],
+    "sg13g2": [
+        ("cascode_n_min_x2", "n", 2, 1, 10, 285),
+        ("cascode_p_min_x2", "p", 2, 1, 5, 270),
+    ],
+}
+
 # Pair sizes: name, finger width, length, units per side.
 PAIRS = [
     ("pair_w2_l1_u2",   2000, 1000, 2),
@@ -69,15 +87,6 @@ RINGS = [
     ("ring_dnw_28x20", "dnw", 28000, 20000),
 ]
 
-# MiM arrays: name, unit width and length (nm), units of sections A and B,
-# units per row.
-MIMS = [
-    ("mim_w10_a4b4", 10000, 10000, (4, 4), 2),
-    ("mim_w5_a2b4",   5000,  5000, (2, 4), 2),
-    ("mim_w15_a2b2", 15000, 15000, (2, 2), 1),
-]
-
-
 # Level shifters: name, follower finger width, length, units per follower,
 # follower current (uA), sink finger width and length. The smallest size takes
 # the kit's smallest follower device.
@@ -86,7 +95,6 @@ SHIFTERS = [
     ("shifter_w2_l2_u4",   2000, 2000, 4, 3, 2000, 2000),
     ("shifter_w1_l0p5_u2", 1000,  500, 2, 3, 2000, 2000),
 ]
-
 
 # Resistor arrays: name, arrangement, unit length (nm), unit count. The unit
 # width is the kit resistor's smallest.
@@ -97,25 +105,13 @@ RESISTORS = [
     ("res_p_l5_x2",  "parallel",  5000, 2),
 ]
 
-
-# Each kit also gets its smallest mirror and pair, at the smallest finger width
-# and length that the row layout is used for.
-MIN_MIRRORS = [
-    ("mirror_n_min_x2", "n", 2, 1, 5),
-    ("mirror_p_min_x2", "p", 2, 1, 2),
+# MiM arrays: name, unit width and length (nm), units of sections A and B,
+# units per row.
+MIMS = [
+    ("mim_w10_a4b4", 10000, 10000, (4, 4), 2),
+    ("mim_w5_a2b4",   5000,  5000, (2, 4), 2),
+    ("mim_w15_a2b2", 15000, 15000, (2, 2), 1),
 ]
-
-
-MIN_CASCODES = {
-    "sky130": [
-        ("cascode_n_min_x2", "n", 2, 1, 5, 365),
-        ("cascode_p_min_x2", "p", 2, 1, 1, 250),
-    ],
-    "sg13g2": [
-        ("cascode_n_min_x2", "n", 2, 1, 10, 285),
-        ("cascode_p_min_x2", "p", 2, 1, 5, 270),
-    ],
-}
 
 
 def mirror_rows(kit):
@@ -125,6 +121,12 @@ def mirror_rows(kit):
         device = kit.device("nmos" if polarity == "n" else "pmos")
         rows.append((name, polarity, device.min_w, device.min_l, ratio, units, current))
     return rows
+
+
+def mirrors(kit):
+    kit = get_kit(kit)
+    return [Mirror(kit, name, polarity, w, l, ratio, units)
+            for name, polarity, w, l, ratio, units, _ in mirror_rows(kit)]
 
 
 def cascode_rows(kit):
@@ -139,12 +141,6 @@ def cascode_rows(kit):
     return rows
 
 
-def mirrors(kit):
-    kit = get_kit(kit)
-    return [Mirror(kit, name, polarity, w, l, ratio, units)
-            for name, polarity, w, l, ratio, units, _ in mirror_rows(kit)]
-
-
 def cascodes(kit):
     kit = get_kit(kit)
     return [CascodeMirror(kit, name, polarity, w, l, ratio, units, cascode_l)
@@ -156,6 +152,14 @@ def mirror_current_ua(kit, name):
     for row in mirror_rows(kit) + cascode_rows(kit):
         if row[0] == name:
             return row[6]
+    raise KeyError(name)
+
+
+def cascode_offset_mv(kit, name):
+    """Bench cascode bias of a cascode mirror: VB - V(IN) for NMOS, V(IN) - VB for PMOS."""
+    for row in cascode_rows(kit):
+        if row[0] == name:
+            return row[8]
     raise KeyError(name)
 
 
@@ -176,12 +180,9 @@ def resistors(kit):
     return arrays
 
 
-def cascode_offset_mv(kit, name):
-    """Bench cascode bias of a cascode mirror: VB - V(IN) for NMOS, V(IN) - VB for PMOS."""
-    for row in cascode_rows(kit):
-        if row[0] == name:
-            return row[8]
-    raise KeyError(name)
+def mims(kit):
+    kit = get_kit(kit)
+    return [MimArray(kit, name, w, l, counts, columns) for name, w, l, counts, columns in MIMS]
 
 
 def cells(kit):
@@ -196,11 +197,6 @@ def cells(kit):
     out += resistors(kit)
     out += mims(kit)
     return out
-
-
-def mims(kit):
-    kit = get_kit(kit)
-    return [MimArray(kit, name, w, l, counts, columns) for name, w, l, counts, columns in MIMS]
 
 
 # Own layout rules and the primitive classes and kits they apply to (None: every
