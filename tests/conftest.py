@@ -3,9 +3,13 @@
 # Shared fixtures
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
+
+from willow.build import write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,6 +21,31 @@ def probe_dir(tmp_path_factory):
 
 def files_under(folder):
     return sorted(p.relative_to(folder) for p in Path(folder).rglob("*") if p.is_file())
+
+
+def attempt(factory, root, probe_dir):
+    """Build a primitive from factory into root; the error must leave root empty."""
+    with pytest.raises(ValueError) as error:
+        write_cell(factory(), root, probe_dir)
+    assert files_under(root) == []
+    return str(error.value)
+
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SG13G2_INIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+
+def run_deck(folder, body, kit_name="sky130"):
+    """Run a whole deck, models included, with ngspice in folder; return exit code and output."""
+    folder = Path(folder)
+    deck = folder / "deck.sp"
+    deck.write_text(body)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    if kit_name == "sg13g2":
+        (folder / ".spiceinit").write_text(SG13G2_INIT.read_text())
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=folder, timeout=300, stdin=subprocess.DEVNULL, env=env)
+    return result.returncode, result.stdout + result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -3,33 +3,19 @@
 # Cascode mirror generator, bench part and bias window
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from willow import catalog
 from willow.benches import cascode_part, primitives_bench
-from willow.build import write_cell
 from willow.kits import get_kit
 from willow.primitives.cascode_mirror import CascodeMirror
 
-from conftest import files_under
+from conftest import PDK_ROOT, attempt, run_deck
 
 KITS = ["sky130", "sg13g2"]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SKY130_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-SG13G2_INIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-
-
-def attempt(factory, root, probe_dir):
-    """Build a primitive from factory into root; the error must leave root empty."""
-    with pytest.raises(ValueError) as error:
-        write_cell(factory(), root, probe_dir)
-    assert files_under(root) == []
-    return str(error.value)
 
 
 # ------------------------------------------------------------------------------
@@ -151,17 +137,6 @@ def standins(kit, planted):
             lines.append(f"Iplant {rail} OUT DC {extra:.6f}u")
         lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def run_deck(folder, body, kit_name="sky130"):
-    deck = folder / "deck.sp"
-    deck.write_text(body)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    if kit_name == "sg13g2":
-        (folder / ".spiceinit").write_text(SG13G2_INIT.read_text())
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=folder, timeout=300, stdin=subprocess.DEVNULL, env=env)
-    return result.returncode, result.stdout + result.stderr
 
 
 def cascode_deck(kit):

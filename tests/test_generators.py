@@ -10,22 +10,13 @@ import pytest
 from willow import catalog
 from willow.build import write_cell
 from willow.kits import get_kit
-from willow.primitives.base import PrimitiveError
 from willow.primitives.diff_pair import DiffPair
 from willow.primitives.guard_ring import GuardRing
 from willow.primitives.mirror import Mirror
 
-from conftest import files_under
+from conftest import attempt
 
 KITS = ["sky130", "sg13g2"]
-
-
-def attempt(factory, root, probe_dir):
-    """Build a primitive from factory into root; the error must leave root empty."""
-    with pytest.raises(ValueError) as error:
-        write_cell(factory(), root, probe_dir)
-    assert files_under(root) == []
-    return str(error.value)
 
 
 # ------------------------------------------------------------------------------

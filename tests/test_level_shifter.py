@@ -9,21 +9,13 @@ import pytest
 
 from willow import catalog
 from willow.benches import primitives_bench
-from willow.build import write_cell
 from willow.kits import get_kit
 from willow.primitives.level_shifter import LevelShifter
 from willow.simulate import read_value, run_ngspice
 
-from conftest import files_under
+from conftest import attempt
 
 KITS = ["sky130", "sg13g2"]
-
-
-def refused(factory, root, probe_dir):
-    with pytest.raises(ValueError) as error:
-        write_cell(factory(), root, probe_dir)
-    assert files_under(root) == []
-    return str(error.value)
 
 
 # ------------------------------------------------------------------------------
@@ -31,7 +23,7 @@ def refused(factory, root, probe_dir):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_bad_shifters_are_refused(kit_name, tmp_path, probe_dir):
+def test_bad_shifters_are_attempt(kit_name, tmp_path, probe_dir):
     kit = get_kit(kit_name)
     nmos = kit.device("nmos")
     good = (4000, 1000, 2, 3, 2000, 2000)
@@ -41,18 +33,18 @@ def test_bad_shifters_are_refused(kit_name, tmp_path, probe_dir):
         values = dict(zip(names, good), **changes)
         return lambda: LevelShifter(kit, "s", *(values[n] for n in names))
 
-    assert "even unit count" in refused(build(units=3), tmp_path, probe_dir)
-    refused(build(units=0), tmp_path, probe_dir)
-    refused(build(current_ua=0), tmp_path, probe_dir)
-    refused(build(current_ua=-3), tmp_path, probe_dir)
-    assert "below" in refused(build(w=nmos.min_w - kit.grid), tmp_path, probe_dir)
-    assert "below" in refused(build(l=nmos.min_l - kit.grid), tmp_path, probe_dir)
-    assert "below" in refused(build(sink_l=nmos.min_l - kit.grid), tmp_path, probe_dir)
+    assert "even unit count" in attempt(build(units=3), tmp_path, probe_dir)
+    attempt(build(units=0), tmp_path, probe_dir)
+    attempt(build(current_ua=0), tmp_path, probe_dir)
+    attempt(build(current_ua=-3), tmp_path, probe_dir)
+    assert "below" in attempt(build(w=nmos.min_w - kit.grid), tmp_path, probe_dir)
+    assert "below" in attempt(build(l=nmos.min_l - kit.grid), tmp_path, probe_dir)
+    assert "below" in attempt(build(sink_l=nmos.min_l - kit.grid), tmp_path, probe_dir)
     LevelShifter(kit, "s", nmos.min_w, nmos.min_l, 2, 3, nmos.min_w, nmos.min_l)
 
 
-def test_nokit_is_refused(tmp_path, probe_dir):
-    message = refused(lambda: LevelShifter("nokit", "s", 4000, 1000, 2, 3, 2000, 2000),
+def test_nokit_is_attempt(tmp_path, probe_dir):
+    message = attempt(lambda: LevelShifter("nokit", "s", 4000, 1000, 2, 3, 2000, 2000),
                       tmp_path, probe_dir)
     assert "unknown kit 'nokit'" in message
 

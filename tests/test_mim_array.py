@@ -5,21 +5,19 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from willow import catalog
 from willow.benches import primitives_bench
-from willow.build import write_cell
 from willow.kits import get_kit
 from willow.layout.geometry import Rect
 from willow.layout.probe import capacitor_shape_from_mag
 from willow.layout.runner import MagicError
 from willow.primitives.mim_array import SECTIONS, MimArray
 
-from conftest import files_under
+from conftest import attempt, run_deck
 
 KITS = ["sky130", "sg13g2"]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,23 +25,6 @@ MODELS = {
     "sky130": f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
     "sg13g2": f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
 }
-
-
-def attempt(factory, root, probe_dir):
-    """Build an array from factory into root; the error must leave root empty."""
-    with pytest.raises(ValueError) as error:
-        write_cell(factory(), root, probe_dir)
-    assert files_under(root) == []
-    return str(error.value)
-
-
-def run_deck(folder, body):
-    deck = Path(folder) / "deck.sp"
-    deck.write_text(body)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=folder, timeout=300, stdin=subprocess.DEVNULL, env=env)
-    return result.returncode, result.stdout + result.stderr
 
 
 # ------------------------------------------------------------------------------

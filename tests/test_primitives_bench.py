@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,6 +12,8 @@ import pytest
 from willow import catalog
 from willow.benches import primitives_bench
 from willow.kits import KitError, get_kit
+
+from conftest import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SKY130_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -54,15 +55,6 @@ def standins(kit, planted):
             lines.append(f"Iplant {rail} OUT DC {extra:.6f}u")
         lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def run_deck(tmp_path, body):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(body)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300, stdin=subprocess.DEVNULL, env=env)
-    return result.returncode, result.stdout + result.stderr
 
 
 def mirror_deck(kit):

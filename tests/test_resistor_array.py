@@ -4,9 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-import os
 import re
-import subprocess
 
 import numpy
 import pytest
@@ -21,7 +19,7 @@ from willow.layout.runner import MagicError
 from willow.models import ModelError, resistor_ohms, resistor_size
 from willow.primitives.resistor_array import ResistorArray
 
-from conftest import files_under
+from conftest import attempt, run_deck
 
 KITS = ["sky130", "sg13g2"]
 
@@ -29,14 +27,6 @@ KITS = ["sky130", "sg13g2"]
 # and just inside it
 PLANTED = [2.05, -2.05, 2.05, -2.05]
 INSIDE = [-1.95, 1.95, -1.95, 1.95]
-
-
-def attempt(factory, root, probe_dir):
-    """Build an array from factory into root; the error must leave root empty."""
-    with pytest.raises(ValueError) as error:
-        write_cell(factory(), root, probe_dir)
-    assert files_under(root) == []
-    return str(error.value)
 
 
 # ------------------------------------------------------------------------------
@@ -239,15 +229,6 @@ def standins(kit, planted):
             lines.append(f"R1 A B {stated[('A', 'B')] * scale:.9g}")
         lines.append(".ends")
     return "\n".join(lines) + "\n"
-
-
-def run_deck(tmp_path, body):
-    deck = tmp_path / "deck.sp"
-    deck.write_text(body)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120, stdin=subprocess.DEVNULL, env=env)
-    return result.returncode, result.stdout + result.stderr
 
 
 def resistor_deck(kit, cells):

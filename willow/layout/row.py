@@ -119,6 +119,7 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
     tracks = {}
     count = 0
     row_y0 = 0
+    top_edge = 0
     for index, (row, shape) in enumerate(zip(rows, shapes)):
         strip_y0 = min(t.y0 for t in shape.terminals)
         below = strip_y0 - clear - (len(row.bottom_nets) - 1) * track - rules["track_width"]
