@@ -70,7 +70,7 @@ pending row under which it will come.
      - A pocket dummy tied to VSS forward-biases the isolated p-well. At ff, 125 C, 1.32 V the follower gain fell from 0.99 to 0.41 and each follower drew 49 uA more.
      - serious
      - Dummies and the p+ ring inside a pocket tie to that pocket's source. Each follower is split over two pockets placed ABBA (section 3.2).
-     - Row shifter_gain at 125 C, met on both kits (section 4 of the Willow primitives report). The pocket-tie rule check on every SKY130 level shifter in ``make test``, with test layouts of a dummy and of a ring tied to VSS. Study supply current at Y = VDD - 0.15 V (``willow:sizing:sky130``).
+     - Row shifter_gain at 125 C, met on both kits (section 3 of the Willow primitives report). The pocket-tie rule check on every SKY130 level shifter in ``make test``, with test layouts of a dummy and of a ring tied to VSS. Study supply current at Y = VDD - 0.15 V (``willow:sizing:sky130``).
    * - 9
      - The start-up ratio cannot show an injector that stays on, and two zero currents also give a ratio near one. An lvt PMOS of W/L 5/0.35 leaks 2.2 uA at ff, 125 C, 1.32 V.
      - minor

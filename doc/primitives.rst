@@ -475,7 +475,8 @@ saturated. With IN on the mirror gate, every finger is saturated only if the
 mirror device's gate-source voltage holds both saturation voltages. At 125 C
 with a fast PMOS the SKY130 pfet_01v8_lvt falls short at any VB, and so does
 the smallest SG13G2 PMOS cell. The unit test of saturation at ff and fs,
-125 C, run at commit 930f746, found the cells below out of saturation. They
+125 C, run with ``pytest --runxfail`` on 2026-12-24 so that it prints the
+failure of each listed miss, found the cells below out of saturation. They
 are listed as misses in signoff/pending. The mirror_ratio row still holds,
 because it holds OUT at V(IN), where both branches are alike.
 

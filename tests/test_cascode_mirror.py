@@ -8,7 +8,7 @@ import re
 import pytest
 
 from willow import catalog
-from willow.benches import cascode_part, primitives_bench
+from willow.benches import mirror_part, primitives_bench
 from willow.kits import get_kit
 from willow.primitives.cascode_mirror import CascodeMirror
 
@@ -171,7 +171,7 @@ def test_bench_bias_sense():
     """VB lies above V(IN) for NMOS and below it for PMOS, by the catalogue's offset."""
     for cascode in catalog.cascodes("sky130"):
         offset = catalog.cascode_offset_mv("sky130", cascode.name) / 1000
-        lines = cascode_part("sky130", cascode, 7).lines
+        lines = mirror_part("sky130", cascode, 7).lines
         source = next(line for line in lines if line.startswith("Vb7 "))
         plus, minus, value = source.split()[1:]
         assert float(value) == pytest.approx(offset)
@@ -208,7 +208,7 @@ def saturation_deck(kit, cascode, sweep):
     names = {f: instance(kit, cascode, f) for f in fingers}
     models = (f".lib {SKY130_LIB} tt" if kit.name == "sky130" else ".lib cornerMOSlv.lib mos_tt")
     lines = ["* saturation at the bench bias", models, ".temp 27", "Vdd vdd 0 1.2",
-             cascode.spice()] + cascode_part(kit, cascode, 1).lines
+             cascode.spice()] + mirror_part(kit, cascode, 1).lines
     saves = [f"{names[f]}[{quantity}]" for f in fingers for quantity in ("vds", key, "vgs")]
     lines += [".control", "save " + " ".join(saves)]
     if sweep:
@@ -283,7 +283,7 @@ def corner_margins(kit_name, corner, folder):
     lines = ["* cascode saturation at a fast, hot corner", models, ".temp 125", "Vdd vdd 0 1.1"]
     saves = {}
     for index, cascode in enumerate(catalog.cascodes(kit), start=1):
-        lines += [cascode.spice()] + cascode_part(kit, cascode, index).lines
+        lines += [cascode.spice()] + mirror_part(kit, cascode, index).lines
         roles = cascode.roles()
         count = 2 * len(roles)
         fingers = [f + 1 for f in range(count) if roles[f // 2] != "dummy"]

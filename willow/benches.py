@@ -25,23 +25,49 @@ class Part:
     ac: list = field(default_factory=list)
 
 
+# The cascode gate follows V(IN) at a fixed offset per cell, from
+# catalog.cascode_offset_mv. Each offset is the middle of the band in which
+# every mirror and cascode finger has |VDS| above its saturation voltage (BSIM4
+# vdsat, PSP vdss) at the bench current in tt, ss, ff, sf and fs at -40, 27 and
+# 125 C, found by an ngspice sweep of the offset on the schematics while the
+# cells were sized; that sweep is not kept, and tests/test_cascode_mirror.py
+# checks saturation at the chosen offsets. The band
+# is about 0.17 to 0.55 V for the SKY130 NMOS cells and 10 to 70 mV wide for
+# SG13G2. The SKY130 pfet_01v8_lvt cells and the smallest SG13G2 PMOS cell
+# have no band at every point: at fast PMOS and 125 C their gate-source
+# voltage is below the two saturation voltages together. The SKY130 PMOS
+# offsets are the middle of the band over the points that have one; the
+# smallest SG13G2 PMOS offset is the one with the least shortfall (2 mV).
+
+
 def mirror_part(kit, mirror, index):
+    """A simple or cascode mirror: current into IN, OUT held at V(IN), VB at its offset."""
+    kit = get_kit(kit)
     current = catalog.mirror_current_ua(kit, mirror.name)
-    lines = [f"* {mirror.name}: {current} uA into the diode, OUT held at V(IN)"]
-    if mirror.polarity == "n":
-        lines += [
-            f"I{index} vdd in{index} DC {current}u",
-            f"X{index} in{index} out{index} 0 {mirror.name}",
-            f"E{index} hold{index} 0 in{index} 0 1",
-            f"Vout{index} hold{index} out{index} 0",
-        ]
+    nmos = mirror.polarity == "n"
+    cascode = "VB" in mirror.ports()
+    if cascode:
+        offset = catalog.cascode_offset_mv(kit, mirror.name) / 1000
+        lines = [f"* {mirror.name}: {current} uA into IN, OUT held at V(IN), "
+                 f"VB {offset:g} V {'above' if nmos else 'below'} V(IN)"]
     else:
+        lines = [f"* {mirror.name}: {current} uA into the diode, OUT held at V(IN)"]
+    rail = "0" if nmos else "vdd"
+    nets = [f"in{index}", f"out{index}"] + ([f"vb{index}"] if cascode else []) + [rail]
+    lines += [
+        f"I{index} vdd in{index} DC {current}u" if nmos else f"I{index} in{index} 0 DC {current}u",
+        f"X{index} {' '.join(nets)} {mirror.name}",
+    ]
+    if cascode:
         lines += [
-            f"I{index} in{index} 0 DC {current}u",
-            f"X{index} in{index} out{index} vdd {mirror.name}",
-            f"E{index} hold{index} 0 in{index} 0 1",
-            f"Vout{index} out{index} hold{index} 0",
+            f"Eb{index} follow{index} 0 in{index} 0 1",
+            f"Vb{index} vb{index} follow{index} {offset:g}" if nmos
+            else f"Vb{index} follow{index} vb{index} {offset:g}",
         ]
+    lines += [
+        f"E{index} hold{index} 0 in{index} 0 1",
+        f"Vout{index} hold{index} out{index} 0" if nmos else f"Vout{index} out{index} hold{index} 0",
+    ]
     op = [
         f"let error{index} = (i(vout{index}) / ({mirror.ratio} * {current}e-6) - 1) * 100",
         f"echo \"mirror_error_pct = $&error{index}\"",
@@ -124,54 +150,10 @@ def mim_part(kit, array, index):
     return Part(lines, ac=ac)
 
 
-# The cascode gate follows V(IN) at a fixed offset per cell, from
-# catalog.cascode_offset_mv. Each offset is the middle of the band in which
-# every mirror and cascode finger has |VDS| above its saturation voltage (BSIM4
-# vdsat, PSP vdss) at the bench current in tt, ss, ff, sf and fs at -40, 27 and
-# 125 C, found by an ngspice sweep of the offset on the schematics. The band
-# is about 0.17 to 0.55 V for the SKY130 NMOS cells and 10 to 70 mV wide for
-# SG13G2. The SKY130 pfet_01v8_lvt cells and the smallest SG13G2 PMOS cell
-# have no band at every point: at fast PMOS and 125 C their gate-source
-# voltage is below the two saturation voltages together. The SKY130 PMOS
-# offsets are the middle of the band over the points that have one; the
-# smallest SG13G2 PMOS offset is the one with the least shortfall (2 mV).
-
-
-def cascode_part(kit, cascode, index):
-    kit = get_kit(kit)
-    current = catalog.mirror_current_ua(kit, cascode.name)
-    offset = catalog.cascode_offset_mv(kit, cascode.name) / 1000
-    lines = [f"* {cascode.name}: {current} uA into IN, OUT held at V(IN), "
-             f"VB {offset:g} V {'above' if cascode.polarity == 'n' else 'below'} V(IN)"]
-    if cascode.polarity == "n":
-        lines += [
-            f"I{index} vdd in{index} DC {current}u",
-            f"X{index} in{index} out{index} vb{index} 0 {cascode.name}",
-            f"Eb{index} follow{index} 0 in{index} 0 1",
-            f"Vb{index} vb{index} follow{index} {offset:g}",
-            f"E{index} hold{index} 0 in{index} 0 1",
-            f"Vout{index} hold{index} out{index} 0",
-        ]
-    else:
-        lines += [
-            f"I{index} in{index} 0 DC {current}u",
-            f"X{index} in{index} out{index} vb{index} vdd {cascode.name}",
-            f"Eb{index} follow{index} 0 in{index} 0 1",
-            f"Vb{index} follow{index} vb{index} {offset:g}",
-            f"E{index} hold{index} 0 in{index} 0 1",
-            f"Vout{index} out{index} hold{index} 0",
-        ]
-    op = [
-        f"let error{index} = (i(vout{index}) / ({cascode.ratio} * {current}e-6) - 1) * 100",
-        f"echo \"mirror_error_pct = $&error{index}\"",
-    ]
-    return Part(lines, op=op)
-
-
 # bench writer of each primitive class that the deck measures
 PARTS = {
     Mirror: mirror_part,
-    CascodeMirror: cascode_part,
+    CascodeMirror: mirror_part,
     LevelShifter: shifter_part,
     ResistorArray: resistor_part,
     MimArray: mim_part,

@@ -45,6 +45,27 @@ DEVICE_LAYERS = {
 }
 
 
+def read_gds(path):
+    """The layout of a GDS file and its single top cell; CheckError otherwise."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise CheckError(f"{path}: unreadable GDS: not a GDS stream (it does not start with a HEADER record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as exc:
+        raise CheckError(f"{path}: unreadable GDS: {exc}") from exc
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}); one is needed")
+    return layout, tops[0]
+
+
 @dataclass
 class Violation:
     rule: str
@@ -98,21 +119,7 @@ class Gds:
         self.path = Path(path)
         if self.kit.name not in STACKS:
             raise CheckError(f"kit {self.kit.name} has no net stack for the own checks")
-        if not self.path.is_file():
-            raise CheckError(f"{self.path}: no such file")
-        with self.path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-        if head != GDS_HEADER:
-            raise CheckError(f"{self.path}: not a GDS stream (it does not start with a HEADER record)")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(self.path))
-        except RuntimeError as exc:
-            raise CheckError(f"{self.path}: unreadable GDS: {exc}") from exc
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"{self.path}: {len(tops)} top cells; one is needed")
-        self.top = tops[0]
+        self.layout, self.top = read_gds(self.path)
         self.dbu = self.layout.dbu
         self._regions = {}
         self._l2n = None

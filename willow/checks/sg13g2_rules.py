@@ -5,12 +5,11 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
 from ..kits import SG13G2
-from .gds import CheckError
+from .gds import CheckError, read_gds
 
 
 @dataclass(frozen=True)
@@ -60,23 +59,6 @@ DISK_SIDES = 256
 # ------------------------------------------------------------------------------
 # GDS access
 # ------------------------------------------------------------------------------
-
-def read_top(path):
-    """The layout of a GDS file and its single top cell; CheckError otherwise."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as exc:
-        raise CheckError(f"{path}: unreadable layout ({exc})") from exc
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}); one is needed")
-    return layout, tops[0]
-
 
 def layer_region(layout, top, key):
     layer, datatype = SG13G2.gds_layer(key)
@@ -136,7 +118,7 @@ def lu_b(path):
     # The kit deck passes a whole N+ polygon once any part of it touches the
     # ties grown by an octagon (up to 21.65 um off the axes and diagonals);
     # this measures every point of the polygon against a circle.
-    layout, top = read_top(path)
+    layout, top = read_gds(path)
 
     # substrate and wells
     extent = kdb.Region(top.bbox())
@@ -249,7 +231,7 @@ def spacing_violations(layout, top, rule):
 
 def wide_metal(path):
     """M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) and TM2.bR spacing beside wide lines."""
-    layout, top = read_top(path)
+    layout, top = read_gds(path)
     violations = []
     for rule in WIDE_METAL_RULES:
         violations.extend(spacing_violations(layout, top, rule))

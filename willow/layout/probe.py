@@ -134,18 +134,24 @@ def generate_alone(kit, kind, params, folder):
     return parent, child
 
 
-def probe(kit, kind, params, cache_dir):
-    """Generate one device alone and return its DeviceShape, cached by parameters."""
-    device = kit.device(kind)
+def cached_shape(kit, kind, params, cache_dir, shape_class, read):
+    """The shape of one generator cell, from the cache or from read(child, box) of a new run."""
     key = cache_key(kit, kind, params)
     cache = Path(cache_dir) / f"{key}.json"
     if cache.exists():
-        return DeviceShape.from_json(json.loads(cache.read_text()))
+        return shape_class.from_json(json.loads(cache.read_text()))
     parent, child = generate_alone(kit, kind, params, Path(cache_dir) / key)
-    shape = shape_from_mag(child, parse_use_box(parent), device.polarity, kit.m1_mag_types)
+    shape = read(child, parse_use_box(parent))
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps(shape.to_json()))
     return shape
+
+
+def probe(kit, kind, params, cache_dir):
+    """Generate one device alone and return its DeviceShape, cached by parameters."""
+    polarity = kit.device(kind).polarity
+    return cached_shape(kit, kind, params, cache_dir, DeviceShape,
+                        lambda child, box: shape_from_mag(child, box, polarity, kit.m1_mag_types))
 
 
 # ------------------------------------------------------------------------------
@@ -183,15 +189,8 @@ def resistor_from_mag(device_text, box, m1_types=("metal1",)):
 
 def probe_resistor(kit, params, cache_dir):
     """Generate one resistor alone and return its ResistorShape, cached by parameters."""
-    key = cache_key(kit, "resistor", params)
-    cache = Path(cache_dir) / f"{key}.json"
-    if cache.exists():
-        return ResistorShape.from_json(json.loads(cache.read_text()))
-    parent, child = generate_alone(kit, "resistor", params, Path(cache_dir) / key)
-    shape = resistor_from_mag(child, parse_use_box(parent), kit.m1_mag_types)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(shape.to_json()))
-    return shape
+    return cached_shape(kit, "resistor", params, cache_dir, ResistorShape,
+                        lambda child, box: resistor_from_mag(child, box, kit.m1_mag_types))
 
 
 # ------------------------------------------------------------------------------
@@ -247,13 +246,6 @@ def capacitor_shape_from_mag(device_text, box, top_types, bottom_type):
 def probe_capacitor(kit, params, cache_dir):
     """Generate one MiM unit alone and return its CapacitorShape, cached by parameters."""
     device = kit.device("mim")
-    key = cache_key(kit, "mim", params)
-    cache = Path(cache_dir) / f"{key}.json"
-    if cache.exists():
-        return CapacitorShape.from_json(json.loads(cache.read_text()))
-    parent, child = generate_alone(kit, "mim", params, Path(cache_dir) / key)
-    shape = capacitor_shape_from_mag(child, parse_use_box(parent), device.mag_top_types,
-                                     kit.layer(device.bottom))
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps(shape.to_json()))
-    return shape
+    return cached_shape(kit, "mim", params, cache_dir, CapacitorShape,
+                        lambda child, box: capacitor_shape_from_mag(child, box, device.mag_top_types,
+                                                                    kit.layer(device.bottom)))
