@@ -237,5 +237,3 @@ def wide_metal(path):
         violations.extend(spacing_violations(layout, top, rule))
     return violations
 
-
-RULES = {"sg13g2_lu_b": lu_b, "sg13g2_wide_metal": wide_metal}
