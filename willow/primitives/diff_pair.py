@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # willow/primitives/diff_pair.py
-# Common-centroid PMOS differential pair
+# Common-centroid NMOS or PMOS differential pair
 # ------------------------------------------------------------------------------
 
 from ..layout.row import Unit, build_row
@@ -12,15 +12,18 @@ FINGERS = 2
 class DiffPair(Primitive):
     template = "diff_pair.spice.j2"
 
-    def __init__(self, kit, name, w, l, units=2):
+    def __init__(self, kit, name, w, l, units=2, polarity="p"):
         super().__init__(kit, name)
-        self.kind = "pmos"
+        if polarity not in ("n", "p"):
+            raise PrimitiveError(f"{name}: polarity must be n or p, not {polarity!r}")
+        self.polarity = polarity
+        self.kind = "nmos" if polarity == "n" else "pmos"
         self.check_device(self.kind, w, l)
         self.check_count(name, "units", units, minimum=2)
         if units % 2:
             raise PrimitiveError(f"{name}: an ABBA pair needs an even unit count per side, not {units}")
         self.w, self.l, self.units = w, l, units
-        self.rail = "VDD"
+        self.rail = "VSS" if polarity == "n" else "VDD"
 
     def ports(self):
         return ["D1", "D2", "G1", "G2", "S", self.rail]
@@ -30,7 +33,7 @@ class DiffPair(Primitive):
 
     def context(self):
         pattern = "".join(role for role in self.roles() if role != "dummy")
-        return {"pattern": pattern, **self.row_context(FINGERS)}
+        return {"pattern": pattern, "polarity": self.polarity, **self.row_context(FINGERS)}
 
     def draw(self, cell, cache_dir):
         rail = self.rail

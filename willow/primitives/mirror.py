@@ -12,7 +12,7 @@ FINGERS = 2
 class Mirror(Primitive):
     template = "mirror.spice.j2"
 
-    def __init__(self, kit, name, polarity, w, l, ratio, units=1):
+    def __init__(self, kit, name, polarity, w, l, ratio, units=1, degenerated=False):
         super().__init__(kit, name)
         if polarity not in ("n", "p"):
             raise PrimitiveError(f"{name}: polarity must be n or p, not {polarity!r}")
@@ -23,9 +23,14 @@ class Mirror(Primitive):
         self.check_count(name, "units", units)
         self.w, self.l, self.ratio, self.units = w, l, ratio, units
         self.rail = "VSS" if polarity == "n" else "VDD"
+        self.degenerated = degenerated
 
     def ports(self):
-        return ["IN", "OUT", self.rail]
+        return ["IN", "OUT"] + (["S"] if self.degenerated else []) + [self.rail]
+
+    def out_source(self):
+        """Net of the output units' sources: S, where a resistor degenerates them, or the rail."""
+        return "S" if self.degenerated else self.rail
 
     def roles(self):
         """Dummy, half the outputs, the reference units, the other outputs, dummy."""
@@ -34,7 +39,8 @@ class Mirror(Primitive):
         return ["dummy"] + ["out"] * left + ["ref"] * self.units + ["out"] * (outputs - left) + ["dummy"]
 
     def context(self):
-        return {"polarity": self.polarity, "ratio": self.ratio, **self.row_context(FINGERS)}
+        return {"polarity": self.polarity, "ratio": self.ratio, "out_source": self.out_source(),
+                **self.row_context(FINGERS)}
 
     def draw(self, cell, cache_dir):
         rail = self.rail
@@ -42,7 +48,9 @@ class Mirror(Primitive):
         for role in self.roles():
             drain = {"ref": "IN", "out": "OUT", "dummy": rail}[role]
             gate = rail if role == "dummy" else "IN"
-            units.append(Unit(gate=gate, strips=(rail, drain, rail)))
+            source = self.out_source() if role == "out" else rail
+            units.append(Unit(gate=gate, strips=(source, drain, source)))
+        bottom = [rail, "IN", "OUT"] + (["S"] if self.degenerated else [])
         build_row(cell, self.kind, self.w, self.l, FINGERS, units,
-                  top_nets=["IN", rail], bottom_nets=[rail, "IN", "OUT"],
+                  top_nets=["IN", rail], bottom_nets=bottom,
                   rail=rail, ports=self.ports(), cache_dir=cache_dir)

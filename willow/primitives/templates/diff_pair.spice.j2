@@ -1,4 +1,4 @@
-* {{ name }}: PMOS pair, pattern {{ pattern }}, rendered by willow from diff_pair.spice.j2
+* {{ name }}: {{ polarity }}-channel pair, pattern {{ pattern }}, rendered by willow from diff_pair.spice.j2
 * Each unit is a two-finger device; dummies are tied to {{ rail }}.
 .subckt {{ name }} {{ ports | join(" ") }}
 {% set count = namespace(i=0) %}
