@@ -53,7 +53,7 @@ def deck(kit, params):
         "* DC supply, operating point from a nodeset on the conducting state",
         "Vdc dc_vdd 0 {vdd}",
         *top_lines("dc", "dc_vdd"),
-        ".nodeset v(xdc.xref.bp)={vdd-0.5} v(xdc.xref.bn)=0.5",
+        ".nodeset v(xdc.bp)={vdd-0.5} v(xdc.bn)=0.5",
         "",
         *replica_lines(kit, params, "xdc.xref.rs", "copy"),
         "",
