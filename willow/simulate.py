@@ -9,6 +9,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .corners import header_lines, start_file
 from .kits import PDK_ROOT, get_kit
 
 
@@ -23,21 +24,34 @@ def model_lines(kit, corner="tt"):
     return [f".lib {path} {section.format(corner=corner)}" for path, section in kit.model_libs]
 
 
-def run_ngspice(kit, deck, folder, corner="tt", timeout=120):
-    """Run deck (title line first, no models) in an emptied folder; return its output."""
+def run_ngspice(kit, deck, folder, corner="tt", timeout=120, seed=None):
+    """Run deck (title line first, no models) in an emptied folder; return its output.
+
+    corner is a MOS corner name, which loads the kit's typical passives, or a
+    willow.corners.Corner, which also sets .temp and .param vdd; a seed then
+    draws one mismatch sample.
+    """
     kit = get_kit(kit)
+    spiceinit = kit.spiceinit
+    if isinstance(corner, str):
+        if seed is not None:
+            raise SimulationError("a mismatch seed needs a Corner, not a corner name")
+        header = model_lines(kit, corner)
+    else:
+        header = header_lines(kit, corner, seed)
+        spiceinit = start_file(kit)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     title, rest = deck.split("\n", 1)
-    text = "\n".join([title] + model_lines(kit, corner)) + "\n" + rest
+    text = "\n".join([title] + header) + "\n" + rest
     (folder / "deck.sp").write_text(text)
     # the kit's .spiceinit finds its files through PDK_ROOT and PDK
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=PDK_ROOT)
-    if kit.spiceinit:
-        shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
-        env["PDK"] = Path(kit.spiceinit).parents[2].name
+    if spiceinit:
+        shutil.copyfile(spiceinit, folder / ".spiceinit")
+        env["PDK"] = Path(spiceinit).parents[2].name
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout, stdin=subprocess.DEVNULL, env=env)
