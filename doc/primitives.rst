@@ -17,7 +17,7 @@ generator cells placed as arrays with dummy units and a substrate tap ring.
 Every cell below is built on both kits unless the kit column says otherwise.
 Widths are per finger. Mirror, cascode, pair and follower units have two
 fingers, and the guarded device of a ring has one. For the arrays, W and L
-are those of one unit.
+are those of one unit. Pairs are PMOS unless the primitive column says NMOS.
 
 .. list-table:: Primitive cells
    :header-rows: 1
@@ -51,6 +51,18 @@ are those of one unit.
      - smallest
      - smallest
      - 1:2, one reference unit
+     - both
+   * - mirror_n_w2_l1_x4_degenerated
+     - mirror, degenerated
+     - 2
+     - 1
+     - 1:4, one reference unit
+     - both
+   * - mirror_n_w1_l2_x8_degenerated
+     - mirror, degenerated
+     - 1
+     - 2
+     - 1:8, one reference unit
      - both
    * - cascode_n_w2_l1_x1
      - cascode_mirror
@@ -136,6 +148,24 @@ are those of one unit.
      - smallest
      - ABBA
      - both
+   * - pair_n_w2_l1_u2
+     - diff_pair, NMOS
+     - 2
+     - 1
+     - ABBA
+     - both
+   * - pair_n_w4_l2_u4
+     - diff_pair, NMOS
+     - 4
+     - 2
+     - ABBAABBA
+     - both
+   * - pair_n_min_u2
+     - diff_pair, NMOS
+     - smallest
+     - smallest
+     - ABBA
+     - both
    * - ring_p_*, ring_n_* (10 x 10, 16 x 8, 24 x 12 um)
      - guard_ring
      - 1
@@ -148,6 +178,24 @@ are those of one unit.
      - 0.5
      - one device in the pocket
      - SKY130
+   * - ring_n_w0p42_l20 (27 x 7 um)
+     - guard_ring
+     - 0.42
+     - 20
+     - one guarded PMOS
+     - both
+   * - ring_p_w10_l1 (7 x 17 um)
+     - guard_ring
+     - 10
+     - 1
+     - one guarded NMOS
+     - both
+   * - ring_p_w1_l8 (14 x 8 um)
+     - guard_ring
+     - 1
+     - 8
+     - one guarded NMOS
+     - both
    * - shifter_w4_l1_u2
      - level_shifter
      - 4
@@ -219,6 +267,24 @@ The smallest sizes are W = 0.42 um with L = 0.26 um (NMOS) and 0.35 um (PMOS)
 on SKY130, and W = 0.15 um with L = 0.13 um on SG13G2. Below L = 0.26 um the
 SKY130 NMOS generator places every other gate contact under the channel,
 which the row layout cannot route, so the library refuses those lengths.
+
+A degenerated mirror has a fourth port S, placed before the rail. The sources
+of its output units are on S, for an external degenerating resistor such as
+that of a beta multiplier, while the reference units and the dummies keep
+theirs on the rail. S has its own metal 2 track below the row. The primitives
+bench ties S to the rail, so the mirror_ratio row judges these cells as it
+judges the other mirrors.
+
+An NMOS pair has the same ABBA pattern, ports and track order as a PMOS pair,
+with the rail VSS in place of VDD and a substrate tap ring in place of the
+n-well ring. It has no bench part, as the PMOS pairs have none.
+
+A guard ring cell holds one device of any size that the kit's minimum allows,
+a PMOS in an n ring and an NMOS in a p or deep n-well ring, so that a block
+can place single guarded devices. The generator refuses an outer size that
+cannot hold the device and its tracks. The sizes of the three guard rings
+with their own device sizes are the smallest whole micrometres that hold the
+device on both kits. A device of 20 um length needs a ring about 26 um wide.
 
 A cascode mirror has two matched rows in one ring, the mirror devices below
 and their cascodes above, with the same unit pattern. The cascode gate VB

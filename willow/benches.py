@@ -41,7 +41,7 @@ class Part:
 
 
 def mirror_part(kit, mirror, index):
-    """A simple or cascode mirror: current into IN, OUT held at V(IN), VB at its offset."""
+    """A simple or cascode mirror: current into IN, OUT held at V(IN), VB at its offset, S on the rail."""
     kit = get_kit(kit)
     current = catalog.mirror_current_ua(kit, mirror.name)
     nmos = mirror.polarity == "n"
@@ -52,8 +52,13 @@ def mirror_part(kit, mirror, index):
                  f"VB {offset:g} V {'above' if nmos else 'below'} V(IN)"]
     else:
         lines = [f"* {mirror.name}: {current} uA into the diode, OUT held at V(IN)"]
+
+    # with S on the rail both branches have equal sources, so the ratio row applies
+    if "S" in mirror.ports():
+        lines[0] += f", S on {mirror.rail}"
     rail = "0" if nmos else "vdd"
-    nets = [f"in{index}", f"out{index}"] + ([f"vb{index}"] if cascode else []) + [rail]
+    nodes = {"IN": f"in{index}", "OUT": f"out{index}", "VB": f"vb{index}", "S": rail, mirror.rail: rail}
+    nets = [nodes[port] for port in mirror.ports()]
     lines += [
         f"I{index} vdd in{index} DC {current}u" if nmos else f"I{index} in{index} 0 DC {current}u",
         f"X{index} {' '.join(nets)} {mirror.name}",

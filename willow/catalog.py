@@ -31,6 +31,13 @@ MIN_MIRRORS = [
     ("mirror_p_min_x2", "p", 2, 1, 2),
 ]
 
+# Degenerated mirrors, as MIRRORS: the output units' sources are on port S, for
+# the resistor of a beta multiplier.
+DEGENERATED_MIRRORS = [
+    ("mirror_n_w2_l1_x4_degenerated", "n", 2000, 1000, 4, 1, 5),
+    ("mirror_n_w1_l2_x8_degenerated", "n", 1000, 2000, 8, 1, 2),
+]
+
 # Cascode mirror sizes of each kit: name, polarity, finger width, mirror
 # length, cascode length, ratio, reference units, the input current of the
 # primitives bench (uA) and the bench's cascode bias offset from V(IN) (mV).
@@ -74,6 +81,12 @@ PAIRS = [
     ("pair_w1_l2_u2",   1000, 2000, 2),
 ]
 
+# NMOS pairs, as PAIRS; the smallest takes the kit's smallest NMOS.
+NMOS_PAIRS = [
+    ("pair_n_w2_l1_u2", 2000, 1000, 2),
+    ("pair_n_w4_l2_u4", 4000, 2000, 4),
+]
+
 # Guard rings: name, kind, outer width and height (nm).
 RINGS = [
     ("ring_p_10x10",   "p",   10000, 10000),
@@ -85,6 +98,15 @@ RINGS = [
     ("ring_dnw_16x16", "dnw", 16000, 16000),
     ("ring_dnw_20x16", "dnw", 20000, 16000),
     ("ring_dnw_28x20", "dnw", 28000, 20000),
+]
+
+# Guard rings around a device of another size: name, kind, outer width and
+# height (nm), device width and length (nm). Each outer size is the smallest
+# whole micrometre that holds the device on both kits.
+SIZED_RINGS = [
+    ("ring_n_w0p42_l20", "n", 27000,  7000,   420, 20000),
+    ("ring_p_w10_l1",    "p",  7000, 17000, 10000,  1000),
+    ("ring_p_w1_l8",     "p", 14000,  8000,  1000,  8000),
 ]
 
 # Level shifters: name, follower finger width, length, units per follower,
@@ -115,18 +137,20 @@ MIMS = [
 
 
 def mirror_rows(kit):
+    """MIRRORS, MIN_MIRRORS and DEGENERATED_MIRRORS as MIRRORS, each with its degenerated flag."""
     kit = get_kit(kit)
-    rows = list(MIRRORS)
+    rows = [row + (False,) for row in MIRRORS]
     for name, polarity, ratio, units, current in MIN_MIRRORS:
         device = kit.device("nmos" if polarity == "n" else "pmos")
-        rows.append((name, polarity, device.min_w, device.min_l, ratio, units, current))
+        rows.append((name, polarity, device.min_w, device.min_l, ratio, units, current, False))
+    rows += [row + (True,) for row in DEGENERATED_MIRRORS]
     return rows
 
 
 def mirrors(kit):
     kit = get_kit(kit)
-    return [Mirror(kit, name, polarity, w, l, ratio, units)
-            for name, polarity, w, l, ratio, units, _ in mirror_rows(kit)]
+    return [Mirror(kit, name, polarity, w, l, ratio, units, degenerated=degenerated)
+            for name, polarity, w, l, ratio, units, _, degenerated in mirror_rows(kit)]
 
 
 def cascode_rows(kit):
@@ -191,8 +215,13 @@ def cells(kit):
     out += [DiffPair(kit, name, w, l, units) for name, w, l, units in PAIRS]
     pmos = kit.device("pmos")
     out.append(DiffPair(kit, "pair_min_u2", pmos.min_w, pmos.min_l, 2))
+    out += [DiffPair(kit, name, w, l, units, polarity="n") for name, w, l, units in NMOS_PAIRS]
+    nmos = kit.device("nmos")
+    out.append(DiffPair(kit, "pair_n_min_u2", nmos.min_w, nmos.min_l, 2, polarity="n"))
     out += [GuardRing(kit, name, kind, width, height) for name, kind, width, height in RINGS
             if kind != "dnw" or kit.has_dnwell]
+    out += [GuardRing(kit, name, kind, width, height, w, l)
+            for name, kind, width, height, w, l in SIZED_RINGS]
     out += shifters(kit)
     out += resistors(kit)
     out += mims(kit)

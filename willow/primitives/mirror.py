@@ -23,6 +23,8 @@ class Mirror(Primitive):
         self.check_count(name, "units", units)
         self.w, self.l, self.ratio, self.units = w, l, ratio, units
         self.rail = "VSS" if polarity == "n" else "VDD"
+        if not isinstance(degenerated, bool):
+            raise PrimitiveError(f"{name}: degenerated must be True or False, not {degenerated!r}")
         self.degenerated = degenerated
 
     def ports(self):
