@@ -425,6 +425,29 @@ wiring.
 The whole ``make test`` of that run took 487 s, of which the unit tests took
 122 s. The figures of every cell are listed in section 6.
 
+The degenerated mirrors, NMOS pairs and guard rings with their own device
+sizes were added after that run. Both configurations with these cells, 48
+cells on SKY130 and 45 on SG13G2, were run whole with ``signoff run -j 2`` on
+commit 3f356e7 on 2026-12-24, and both ended SIGNOFF PASS, in 225 s and 136 s.
+Every new cell was DRC clean and matched in LVS. The degenerated mirrors'
+mirror_ratio figures, with S on the rail, are listed below in percent.
+
+.. list-table:: mirror_ratio of the degenerated mirrors at 42 points (%)
+   :header-rows: 1
+
+   * - Cell
+     - SKY130
+     - SG13G2
+   * - mirror_n_w2_l1_x4_degenerated
+     - -0.091 to -0.065
+     - -0.077 to -0.048
+   * - mirror_n_w1_l2_x8_degenerated
+     - -0.176 to -0.125
+     - -0.144 to -0.088
+
+The other bench figures of that run equal those in the table above, except that
+the SKY130 mirror_ratio range now reaches -0.176 %, from the 1:8 cell.
+
 The SG13G2 resistor errors are all positive and largest for the shortest
 units (+1.24 % for res_p_l2_x4, 289 ohm stated). Magic's extraction adds about
 15 ohm at each end contact, while the kit's model, with postsim=1 as the
