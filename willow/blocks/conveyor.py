@@ -84,7 +84,7 @@ def build(role, kit, spec):
 
 
 ROLES = ("ref_p", "ref_n", "rs", "start_pullup", "start_sense", "start_inject", "feed", "rbn",
-         "cn_diode", "pair", "shifter", "tail", "sink", "cascode_n", "top", "out_n", "out_p", "rc", "cc")
+         "cn_diode", "fl_diode", "fl_sink", "pair", "shifter", "floor", "tail", "sink", "cascode_n", "top", "out_n", "out_p", "rc", "cc")
 
 
 class Conveyor:

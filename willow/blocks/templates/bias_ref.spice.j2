@@ -1,7 +1,9 @@
 * bias_ref: beta-multiplier reference, start-up and cascode bias, rendered by willow from bias_ref.spice.j2
 * Design reference current {{ "%.3g" | format(iref_ua) }} uA at tt, 27 C, {{ vdd }} V.
-* The cascode bias branch places the folded nodes Ib*Rbn above VSS.
-.subckt bias_ref VDD VSS BP BN CN IB
+* The cascode bias branch places the folded nodes Ib*Rbn above VSS. FL sits one
+* input-pair VSG below CN, so the floor followers hold the shifted gates near the
+* folded nodes' voltage less that VSG, which only acts where the pairs' VSG is small.
+.subckt bias_ref VDD VSS BP BN CN FL IB
 * beta multiplier
 Xmp BP BN VDD {{ cells.ref_p }}
 Xmn BN BP rs VSS {{ cells.ref_n }}
@@ -14,4 +16,7 @@ Xsi BP st BN VSS {{ cells.start_inject }}
 Xfeed CN IB BP BP VDD VDD {{ cells.feed }}
 Xrbn CN rbnm cnd VSS {{ cells.rbn }}
 Xdn cnd cnd VSS VSS {{ cells.cn_diode }}
+* floor bias
+Xfd FL FL CN VDD {{ cells.fl_diode }}
+Xfs FL BN VSS VSS {{ cells.fl_sink }}
 .ends bias_ref

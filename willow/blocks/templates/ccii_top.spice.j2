@@ -6,6 +6,6 @@
 {{ bias_ref }}
 {{ ccii }}
 .subckt ccii_top VDD VSS Y X Z
-Xcore VDD VSS Y X Z bp bn cn ib ccii
-Xref VDD VSS bp bn cn ib bias_ref
+Xcore VDD VSS Y X Z bp bn cn fl ib ccii
+Xref VDD VSS bp bn cn fl ib bias_ref
 .ends ccii_top

@@ -1,0 +1,282 @@
+# ------------------------------------------------------------------------------
+# willow/sizing/design.py
+# Conveyor sizes from the design choices
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+from ..kits import get_kit
+from ..models import resistor_ohms
+from . import sweep
+
+ROOT = Path(__file__).resolve().parents[2]
+FOLDER = Path(__file__).resolve().parent
+
+# Reference finger of the gm/Id look-up; other widths scale from it
+REFERENCE_W = 4000
+
+# Drain voltage at which devices are sized (V)
+SIZING_VDS = 0.4
+
+FINGERS = 2
+
+
+class DesignError(ValueError):
+    pass
+
+
+def choices_path(kit):
+    return FOLDER / f"choices_{get_kit(kit).name}.toml"
+
+
+def load_choices(kit, path=None):
+    path = Path(path) if path else choices_path(kit)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError as exc:
+        raise DesignError(f"no design-choice file {path}") from exc
+    except tomllib.TOMLDecodeError as exc:
+        raise DesignError(f"{path} is not TOML: {exc}") from exc
+
+
+# ------------------------------------------------------------------------------
+# Device widths from gm/Id
+# ------------------------------------------------------------------------------
+
+def finger_current(kit, kind, l, gm_id):
+    """Current of one REFERENCE_W finger of length l at which gm/Id equals gm_id, at tt and 27 C."""
+    found = sweep.table(kit, kind, REFERENCE_W, l, "tt", 27)
+    row = list(found.vds).index(SIZING_VDS)
+    current = found.id[row, 0]
+    ratio = found.gm[row, 0] / current
+    # gm/Id falls as the current rises; take the first grid point below the target
+    for k in range(1, len(current)):
+        if current[k] > 1e-12 and ratio[k] <= gm_id < ratio[k - 1]:
+            share = (ratio[k - 1] - gm_id) / (ratio[k - 1] - ratio[k])
+            return float(math.exp(math.log(current[k - 1]) + share * math.log(current[k] / current[k - 1])))
+    raise DesignError(f"{kind} l = {l} nm never reaches gm/Id = {gm_id} at tt, 27 C")
+
+
+def width(kit, kind, l, gm_id, current_a, fingers):
+    """Finger width for fingers carrying current_a at gm/Id = gm_id, on the kit's grid."""
+    kit = get_kit(kit)
+    per_finger = current_a / fingers
+    w = REFERENCE_W * per_finger / finger_current(kit, kind, l, gm_id)
+    device = kit.device(kind)
+    step = 10 * kit.grid
+    w = int(round(w / step)) * step
+    if w < device.min_w or w > device.max_w:
+        raise DesignError(f"{kind} at gm/Id {gm_id}, l = {l} nm, {current_a * 1e6:.3g} uA in {fingers} "
+                          f"fingers needs w = {w} nm, outside {device.min_w} to {device.max_w} nm")
+    return w
+
+
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+def resistor(kit, ohms, count, arrangement="series"):
+    """Unit length for count units of the kit's resistor that give ohms, and the value it gives."""
+    kit = get_kit(kit)
+    device = kit.device("resistor")
+    w = device.min_w
+    probe_l = 10000
+    per_nm = resistor_ohms(kit, w, probe_l) / probe_l
+    unit = ohms / count if arrangement == "series" else ohms * count
+    l = int(round(unit / per_nm / (10 * kit.grid))) * 10 * kit.grid
+    if l < device.min_l:
+        raise DesignError(f"{ohms:.0f} ohm in {count} units needs l = {l} nm, below {device.min_l} nm")
+    value = resistor_ohms(kit, w, l)
+    total = value * count if arrangement == "series" else value / count
+    return {"type": "resistor", "arrangement": arrangement, "w": w, "l": l, "count": count}, total
+
+
+def capacitor(kit, farads, units, columns=1):
+    """Square unit size for units MiM units in two sections that give farads together."""
+    kit = get_kit(kit)
+    device = kit.device("mim")
+    per_unit = farads / units
+    step = 10 * kit.grid
+    side = device.min_size
+    while side < device.max_size and device.unit_capacitance(side + step, side + step) <= per_unit:
+        side += step
+    if abs(device.unit_capacitance(side + step, side + step) - per_unit) < abs(device.unit_capacitance(side, side) - per_unit):
+        side += step
+    sections = None
+    for first in range(units - units // 2, units):
+        second = units - first
+        if (first // columns) % 2 + (second // columns) % 2 < 2 and first % columns == second % columns == 0:
+            sections = [first, second]
+            break
+    if sections is None:
+        raise DesignError(f"{units} MiM units cannot form two common-centroid sections")
+    return ({"type": "mim", "w": side, "l": side, "counts": sections, "columns": columns},
+            device.unit_capacitance(side, side) * units)
+
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+def reference_resistance(kit, bias_n, units, k, iref):
+    """Rs that carries iref: the gate-voltage difference of the diode and the K device over iref.
+
+    The K device's source sits on Rs, so its body effect is taken at that voltage;
+    a few passes settle it.
+    """
+    w, l = bias_n["w"], bias_n["l"]
+    diode = sweep.bias(kit, "nmos", w, l, FINGERS * units, "tt", 27, iref, SIZING_VDS)
+    drop = 0.0
+    for _ in range(6):
+        device = sweep.bias(kit, "nmos", w, l, FINGERS * units * k, "tt", 27, iref, SIZING_VDS, vsb=drop)
+        drop = diode["vgs"] - device["vgs"]
+        if drop <= 0:
+            raise DesignError(f"a 1:{k} reference gives no gate-voltage difference at {iref * 1e6:.3g} uA")
+    return drop / iref
+
+
+# ------------------------------------------------------------------------------
+# Whole conveyor
+# ------------------------------------------------------------------------------
+
+def size(kit, choices):
+    """Parameter-file contents (cells, reference, prediction) from the design choices."""
+    kit = get_kit(kit)
+    try:
+        unit = choices["bias"]["unit_ua"] * 1e-6
+        ref_units = choices["bias"]["units_ref"]
+        k = choices["bias"]["k"]
+        currents = choices["currents"]
+        devices = choices["devices"]
+        passives = choices["passives"]
+    except KeyError as exc:
+        raise DesignError(f"design choices lack {exc}") from exc
+    iref = unit * ref_units
+    cells = {}
+
+    # bias units: every current source is a whole number of these
+    p = devices["bias_p"]
+    n = devices["bias_n"]
+    wp = width(kit, "pmos", p["l"], p["gm_id"], unit, FINGERS)
+    wn = width(kit, "nmos", n["l"], n["gm_id"], unit, FINGERS)
+    cells["ref_p"] = {"type": "mirror", "polarity": "p", "w": wp, "l": p["l"], "ratio": 1, "units": ref_units}
+    cells["ref_n"] = {"type": "mirror", "polarity": "n", "w": wn, "l": n["l"], "ratio": k, "units": ref_units,
+                      "degenerated": True}
+    rs_target = reference_resistance(kit, cells["ref_n"], ref_units, k, iref)
+    cells["rs"], rs = resistor(kit, rs_target, passives["rs_units"])
+
+    start = devices["start"]
+    for role, kind in (("start_pullup", "pmos"), ("start_sense", "nmos"), ("start_inject", "nmos")):
+        w, l = start[role.split("_")[1]]
+        cells[role] = {"type": "device", "kind": kind, "w": w, "l": l}
+
+    # cascode bias: the folded nodes sit at feed current times Rbn
+    feed = currents["feed"]
+    cells["feed"] = {"type": "pair", "polarity": "p", "w": wp, "l": p["l"], "units": feed}
+    cells["rbn"], rbn = resistor(kit, passives["folded_mv"] * 1e-3 / (feed * unit), passives["rbn_units"])
+    cascode = devices["cascode_n"]
+    top_current = currents["top"] * unit
+    wc = width(kit, "nmos", cascode["l"], cascode["gm_id"], top_current, 1)
+    cells["cascode_n"] = {"type": "device", "kind": "nmos", "w": wc, "l": cascode["l"]}
+    diode_w = int(round(wc * feed / currents["top"] / (10 * kit.grid))) * 10 * kit.grid
+    cells["cn_diode"] = {"type": "device", "kind": "nmos", "w": diode_w, "l": cascode["l"]}
+
+    # input stage
+    pair = devices["pair"]
+    tail = currents["tail"]
+    wpair = width(kit, "pmos", pair["l"], pair["gm_id"], tail * unit / 2, FINGERS * pair["units"])
+    cells["pair"] = {"type": "pair", "polarity": "p", "w": wpair, "l": pair["l"], "units": pair["units"]}
+    cells["tail"] = {"type": "pair", "polarity": "p", "w": wp, "l": p["l"], "units": tail}
+    follower = devices["follower"]
+    follower_current = feed * unit
+    wf = width(kit, "nmos", follower["l"], follower["gm_id"], follower_current, FINGERS * follower["units"])
+    cells["shifter"] = {"type": "shifter", "w": wf, "l": follower["l"], "units": follower["units"],
+                        "current_ua": round(follower_current * 1e6, 6), "sink_w": wn, "sink_l": n["l"]}
+
+    # floor on the shifted gates: followers from FL, one pair VSG below the cascode bias
+    floor = devices["floor"]
+    wfl = width(kit, "nmos", floor["l"], floor["gm_id"], follower_current, FINGERS * floor["units"])
+    cells["floor"] = {"type": "shifter", "w": wfl, "l": floor["l"], "units": floor["units"],
+                      "current_ua": round(follower_current * 1e6, 6), "sink_w": wn, "sink_l": n["l"]}
+    cells["fl_diode"] = {"type": "device", "kind": "pmos", "w": wpair, "l": pair["l"]}
+    cells["fl_sink"] = {"type": "device", "kind": "nmos", "w": wn, "l": n["l"]}
+
+    # folded cascode and output
+    sink = tail + currents["top"]
+    cells["sink"] = {"type": "pair", "polarity": "n", "w": wn, "l": n["l"], "units": sink}
+    top = devices["top"]
+    wt = width(kit, "pmos", top["l"], top["gm_id"], top_current, FINGERS * top["units"])
+    cells["top"] = {"type": "mirror", "polarity": "p", "w": wt, "l": top["l"], "ratio": 1, "units": top["units"]}
+    out = devices["out_n"]
+    out_current = currents["out"] * unit
+    wo = width(kit, "nmos", out["l"], out["gm_id"], out_current, FINGERS * out["units"])
+    cells["out_n"] = {"type": "pair", "polarity": "n", "w": wo, "l": out["l"], "units": out["units"]}
+    cells["out_p"] = {"type": "pair", "polarity": "p", "w": wp, "l": p["l"], "units": currents["out"]}
+
+    # compensation
+    gm_out = sweep.bias(kit, "nmos", wo, out["l"], FINGERS * out["units"], "tt", 27, out_current, SIZING_VDS)["gm"]
+    cells["rc"], rc = resistor(kit, passives["rc_gm_out"] / gm_out, passives["rc_units"], "parallel")
+    cells["cc"], cc = capacitor(kit, passives["cc_pf"] * 1e-12, passives["cc_units"])
+
+    # predictions at tt, 27 C
+    gm_pair = sweep.bias(kit, "pmos", wpair, pair["l"], FINGERS * pair["units"], "tt", 27, tail * unit / 2,
+                         SIZING_VDS)["gm"]
+    follower_bias = sweep.bias(kit, "nmos", wf, follower["l"], FINGERS * follower["units"], "tt", 27,
+                               follower_current, SIZING_VDS)
+    supply_units = (ref_units * 2 + 2 * feed + 0.5 + 2 * tail + 2 * currents["top"] + 2 * currents["out"])
+    prediction = {
+        "gm_pair_us": round(gm_pair * 1e6, 3),
+        "gm_input_us": round(2 * gm_pair * 1e6, 3),
+        "gm_out_us": round(gm_out * 1e6, 3),
+        "gm_ratio": round(2 * gm_pair / gm_out, 4),
+        "shift_v": round(follower_bias["vgs"], 4),
+        "folded_v": round(feed * unit * rbn, 4),
+        "supply_ua": round(supply_units * unit * 1e6, 3),
+        "rs_ohm": round(rs, 1),
+        "rc_ohm": round(rc, 1),
+        "cc_pf": round(cc * 1e12, 4),
+        "bandwidth_mhz": round(0.6 * gm_pair / (2 * math.pi * cc) / 1e6, 3),
+    }
+    reference = {"iref_ua": round(iref * 1e6, 6), "rs_unit_w_nm": cells["rs"]["w"],
+                 "rs_unit_l_nm": cells["rs"]["l"], "rs_units": cells["rs"]["count"], "rs_ohm": round(rs, 1),
+                 "k": k}
+    return {"supply": {"vdd_nominal": choices["supply"]["vdd_nominal"]}, "reference": reference,
+            "prediction": prediction, "cells": cells}
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def value_text(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, list):
+        return "[" + ", ".join(value_text(item) for item in value) + "]"
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+def params_text(kit, params):
+    kit = get_kit(kit)
+    lines = ["# " + "-" * 78, f"# willow/sizing/params_{kit.name}.toml",
+             f"# Conveyor and reference sizes, {kit.name.upper()}", "# " + "-" * 78,
+             f"# Generated by python3 -m willow.sizing --kit {kit.name} from choices_{kit.name}.toml;",
+             "# edit the choices, not this file.", ""]
+
+    def table(name, values):
+        lines.append(f"[{name}]")
+        width = max(len(key) for key in values)
+        for key, value in values.items():
+            lines.append(f"{key:<{width}} = {value_text(value)}")
+        lines.append("")
+
+    table("supply", params["supply"])
+    table("reference", params["reference"])
+    table("prediction", params["prediction"])
+    for role, cell in params["cells"].items():
+        table(f"cells.{role}", cell)
+    return "\n".join(lines)
