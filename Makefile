@@ -9,7 +9,7 @@ KITS    := sky130 sg13g2
 CONFIGS := primitives_sky130 primitives_sg13g2
 DEPS    := build/.deps
 
-.PHONY: all layouts benches checks signoff test clean
+.PHONY: all layouts schematics sizing benches checks signoff test clean
 
 all: signoff
 
@@ -21,9 +21,18 @@ $(DEPS): requirements.txt
 layouts: $(DEPS)
 	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --jobs $(JOBS)
 
+# conveyor schematics rendered from the committed parameter files
+schematics: $(DEPS)
+	$(PYTHON) -m willow.blocks $(foreach kit,$(KITS),--kit $(kit))
+
+# the parameter files are generated from the design choices and committed; this rewrites them
+sizing: $(DEPS)
+	$(PYTHON) -m willow.sizing $(foreach kit,$(KITS),--kit $(kit))
+
 # the bench decks are generated and committed; this rewrites them
 benches: $(DEPS)
 	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --bench-only
+	$(PYTHON) -m willow.decks $(foreach kit,$(KITS),--kit $(kit))
 
 # own layout rules on every built cell that the catalog lists for them
 CHECKS  = $(PYTHON) -m willow.checks all $(foreach kit,$(KITS),--kit $(kit)) --build build
@@ -42,10 +51,10 @@ define SIGNOFF
 	exit $$status
 endef
 
-signoff: layouts
+signoff: layouts schematics
 	$(SIGNOFF)
 
-test: layouts
+test: layouts schematics
 	$(PYTHON) -m pytest -q
 	$(CHECKS)
 	$(SIGNOFF)
