@@ -36,16 +36,22 @@ def comparisons(kit, record):
         ("supply current (A), design branch currents", "tt, VDD/2",
          currents["supply"], typical["idd_mid"]),
         ("unity-gain frequency (Hz), Gm/(2 pi Cc)", "tt, VDD/2, X open",
-         predict.unity_gain_hz(typical["gm_input"], sum(conveyor.cells["cc"].nominal_values())),
+         # both sections of the MiM array sit between the Rc node and X
+        predict.unity_gain_hz(typical["gm_input"], sum(conveyor.cells["cc"].nominal_values().values())),
          typical["fu_open"]),
     ]
     if record["offset_samples"]:
         found.append(("offset sigma (V), Pelgrom sum against mismatch samples",
                       f"tt, VDD/2, {len(record['offset_samples'])} samples",
                       typical["offset_total"], measure.sample_sigma(record["offset_samples"])))
-    largest = max(record["crossings"], key=lambda entry: abs(entry["injector_ammeter"]))
-    found.append(("injector current (A), device against a source in its drain", largest["label"],
-                  largest["injector_ammeter"], largest["injector"]))
+    # the injector carries less than the junction and gmin currents that a source
+    # in its drain also reads, so the device probe is checked on the pull-up
+    largest = max(record["crossings"], key=lambda entry: entry["pullup_ammeter"])
+    found.append(("start-up pull-up current (A), source in its drain against the device", largest["label"],
+                  largest["pullup_ammeter"], largest["pullup"]))
+    found.append(("reference current (A), design against V(rs)/Rs", "tt",
+                  conveyor.params["reference"]["iref_ua"] * 1e-6,
+                  typical["v_rs"] / conveyor.params["reference"]["rs_ohm"]))
     return [{"kind": kind, "point": point, "predicted": predicted, "simulated": simulated}
             for kind, point, predicted, simulated in found]
 
@@ -88,6 +94,7 @@ def main(argv=None):
                 record = run.load_record(kit, args.run_name)
             else:
                 record = run.run_kit(kit, args.run_name, samples=args.samples, jobs=args.jobs, step=args.step)
+            if "comparisons" not in record:
                 record["comparisons"] = comparisons(kit, record)
                 path = run.FOLDER / kit.name / args.run_name / "study.json"
                 path.write_text(json.dumps(record, indent=1))
@@ -96,7 +103,8 @@ def main(argv=None):
             parts.append(tables.study_tables(record))
             if args.signoff:
                 parts.append(signoff_section(kit))
-        except (run.StudyError, tables.TableError, predict.PredictError, measure.MeasureError) as exc:
+        except (run.StudyError, run.BlockError, tables.TableError, predict.PredictError,
+                measure.MeasureError) as exc:
             raise SystemExit(f"willow: {exc}") from exc
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("".join(parts))

@@ -118,7 +118,8 @@ def study_deck(kit, netlist, vdd, devices, headroom_devices, step=SWEEP_STEP_V):
 
     # 5 kohm at X, Y at mid-supply and near the top
     lines += ["", f"alter rload r = {AC_LOAD_OHM:g}", f"alter vy dc = {middle:.6g}", "op",
-              "wrdata load_op.dat i(vdd) v(y) v(x) v(xdut.xcore.hz) i(v.xdut.xref.vsi) v(xdut.xref.rs)"]
+              ("wrdata load_op.dat i(vdd) v(y) v(x) v(xdut.xcore.hz) i(v.xdut.xref.vsi) v(xdut.xref.rs) "
+               "i(v.xdut.xref.vsu)")]
     lines += device_files(kit, devices, "load", ("id", "gm", "gds", "vds", "vdsat"))
     lines += [line.replace("ANALYSIS", full_ac())
               for line in injection("loaded", " real(v(xdut.xcore.xs)) imag(v(xdut.xcore.xs))")]

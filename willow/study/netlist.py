@@ -210,8 +210,8 @@ def study_netlist(text, names):
 
     ccii_study_top has the pins of ccii_top plus XF, which feeds every input
     of the pair and shifter cells that ccii_top ties to X; the bench closes the
-    loop through a 0 V source from X to XF. The injector's drain current runs
-    through source vsi inside bias_ref_study.
+    loop through a 0 V source from X to XF. The drain currents of the start-up
+    injector and pull-up run through sources vsi and vsu inside bias_ref_study.
     """
     counts = {"pair": 0, "shifter": 0}
 
@@ -231,18 +231,21 @@ def study_netlist(text, names):
     core_lines = core.splitlines()
     core_lines[0] += " XF"
 
-    injected = []
+    injected = {"start_inject": [], "start_pullup": []}
+    sources = {"start_inject": ("Vsi", "SID"), "start_pullup": ("Vsu", "SUD")}
 
     def ammeter(line):
         words = line.split()
-        if words and words[0][0].upper() == "X" and words[-1] == names["start_inject"]:
-            injected.append(words[1])
-            return "\n".join([" ".join([words[0], "SID"] + words[2:]), f"Vsi {words[1]} SID 0"])
+        for role, (source, node) in sources.items():
+            if words and words[0][0].upper() == "X" and words[-1] == names[role]:
+                injected[role].append(words[1])
+                return "\n".join([" ".join([words[0], node] + words[2:]), f"{source} {words[1]} {node} 0"])
         return line
 
     reference = copy_block(text, "bias_ref", "bias_ref_study", ammeter)
-    if len(injected) != 1:
-        raise NetlistError(f"bias_ref: {len(injected)} instances of the injector cell {names['start_inject']}")
+    for role, found in injected.items():
+        if len(found) != 1:
+            raise NetlistError(f"bias_ref: {len(found)} instances of the {role} cell {names[role]}")
 
     def top_line(line):
         words = line.split()

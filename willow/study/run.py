@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..blocks.conveyor import Conveyor
+from ..blocks.conveyor import BlockError, Conveyor
 from ..corners import load_corners
 from ..kits import PDK_ROOT, get_kit
 from ..simulate import SimulationError, run_ngspice
@@ -253,13 +253,14 @@ def run_crossing(kit, label, corner, folder, step=decks.SWEEP_STEP_V, fixture=Fa
             result["window"].update({"fx": low["fx"], "fy": low["fy"]})
 
     # loaded operating point
-    op = measure.read_columns(main / "load_op.dat", 6)[0][1:]
+    op = measure.read_columns(main / "load_op.dat", 7)[0][1:]
     values = device_values(main, "load", probed, ("id", "gm", "gds", "vds", "vdsat"))
     result["idd_mid"] = -op[0]
     result["vx_vy_load"] = op[2] - op[1]
     result["vx"], result["vhz"] = op[2], op[3]
     result["injector_ammeter"] = op[4]
     result["v_rs"] = op[5]
+    result["pullup_ammeter"] = abs(op[6])
     result["injector"] = total(values, netlist.role_devices(devices, netlist.INJECTOR), "id")
     result["pullup"] = abs(total(values, netlist.role_devices(devices, netlist.PULL_UP), "id"))
     result["idd_top"] = -measure.read_columns(main / "top_op.dat", 3)[0][1]
@@ -370,7 +371,7 @@ def task(job):
         if kind == "crossing":
             return kind, arguments[0], run_crossing(kit, *arguments)
         return kind, arguments[1], offset_sample(kit, *arguments)
-    except (SimulationError, MeasureError, NetlistError, StudyError, OSError, KeyError) as exc:
+    except (SimulationError, MeasureError, NetlistError, StudyError, BlockError, OSError, KeyError) as exc:
         raise StudyError(f"{get_kit(kit).name} {kind} {arguments[0]}: {exc}") from exc
 
 
@@ -392,7 +393,7 @@ def run_kit(kit, run_name, folder=None, samples=SAMPLES, jobs=JOBS, step=decks.S
                 results[key] = value
             else:
                 offsets[key] = value
-    record = {"kit": kit.name, "run": run_name, "date": time.strftime("%Y-%m-%d"),
+    record = {"kit": kit.name, "run": run_name, "params": Conveyor(kit).params, "date": time.strftime("%Y-%m-%d"),
               "commit": commit(), "crossings": [results[label] for label, _ in corners],
               "offset_samples": [offsets[seed] for seed in sorted(offsets)],
               "seconds": time.monotonic() - started}

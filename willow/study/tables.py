@@ -72,6 +72,7 @@ def study_tables(record):
              f"These tables come from study run {record['run']} of {record['date']} at commit "
              f"{record['commit']}, written by python3 -m willow.study. A figure past its floor or "
              f"limit carries (!).\n\n"]
+    parts.append(sizes_table(heading, record["params"]))
     labels = [entry["label"] for entry in crossings]
     branches = list(crossings[0]["headroom"]["mid"])
 
@@ -183,6 +184,27 @@ def study_tables(record):
             "as described in the report.",
             list_table(f"{heading}: comparisons", ["Figure", "Point", "Predicted", "Simulated", "Ratio"], rows)))
     return "".join(parts)
+
+
+def sizes_table(heading, params):
+    """The sizes of the run's parameter file, one row per cell role."""
+    rows = []
+    for role, spec in params["cells"].items():
+        count = spec.get("units", spec.get("count"))
+        if spec["type"] == "mim":
+            count = " + ".join(str(value) for value in spec["counts"])
+        extra = spec.get("ratio", spec.get("arrangement", spec.get("polarity", spec.get("kind", ""))))
+        if spec["type"] == "shifter":
+            extra = f"{spec['current_ua']:g} uA, sink {spec['sink_w'] / 1000:g}/{spec['sink_l'] / 1000:g} um"
+        rows.append([role, spec["type"], f"{spec['w'] / 1000:g}", f"{spec['l'] / 1000:g}",
+                     "" if count is None else str(count), str(extra)])
+    reference = params["reference"]
+    return section(
+        "Sizes",
+        f"The table gives the cell sizes of the run's parameter file, widths per finger or unit in um; "
+        f"the design reference current is {reference['iref_ua']:g} uA at tt, 27 C and "
+        f"{params['supply']['vdd_nominal']:g} V.",
+        list_table(f"{heading}: sizes", ["Role", "Primitive", "W", "L", "Units", "Ratio or kind"], rows))
 
 
 # ------------------------------------------------------------------------------
