@@ -5,7 +5,7 @@
 * Rs is 3 x rppd, w 0.5 um, l 40 um, as in ref_standin_sg13g2.toml. The
 * conveyor is behavioural, with a planted offset of 2.5 mV from Y to X.
 
-.subckt bias_ref VDD VSS
+.subckt bias_ref VDD VSS BP BN
 XM1 bn bn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XM2 bp bn rs VSS sg13_lv_nmos w=16u l=1u ng=1
 XM3 bn bp VDD VDD sg13_lv_pmos w=8u l=1u ng=1
@@ -27,6 +27,6 @@ Fz VDD Z Vos 1
 .ends ccii
 
 .subckt ccii_top VDD VSS Y X Z
-xref VDD VSS bias_ref
+xref VDD VSS bp bn bias_ref
 xcore VDD VSS Y X Z ccii
 .ends ccii_top

@@ -5,7 +5,7 @@
 * Rs is 2 x res_xhigh_po_0p69, l 10 um, as in ref_standin_sky130.toml. The
 * conveyor is behavioural, with a planted offset of 2.5 mV from Y to X.
 
-.subckt bias_ref VDD VSS
+.subckt bias_ref VDD VSS BP BN
 XM1 bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 XM2 bp bn rs VSS sky130_fd_pr__nfet_01v8 w=16 l=1
 XM3 bn bp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -26,6 +26,6 @@ Fz VDD Z Vos 1
 .ends ccii
 
 .subckt ccii_top VDD VSS Y X Z
-xref VDD VSS bias_ref
+xref VDD VSS bp bn bias_ref
 xcore VDD VSS Y X Z ccii
 .ends ccii_top

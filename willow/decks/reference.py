@@ -62,7 +62,7 @@ def netlist_lines(kit, params):
         "Xdut vdd 0 mid x mid ccii_top",
         "",
         "* operating point on the conducting state; net names of bias_ref",
-        ".nodeset v(xdut.xref.bp)={vdd-0.5} v(xdut.xref.bn)=0.5",
+        ".nodeset v(xdut.bp)={vdd-0.5} v(xdut.bn)=0.5",
         "",
         *replica_lines(kit, params, "xdut.xref.rs", "copy"),
         "",
