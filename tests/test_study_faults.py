@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# tests/test_study_faults.py
+# Reading the rows of a schematic fault run
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from willow.study.faults import FaultError, parse_rows
+
+OUTPUT = """\
+startup tt temp=-40 vdd=0.9: slow_rs=0.052415, fast_rs=0.019097, slow_iref_ratio=1.0001, fast_iref_ratio=0.36436
+row startup_slow, met on the schematic: 1.00003 (at least 0.95, at most 1.05) at tt temp=27 vdd=1.32; 6 values from 1 to 1
+row startup_fast_0v9, missed on the schematic: 0.36436 (at least 0.95, at most 1.05) at tt temp=-40 vdd=0.9; 3 values from 0.36436 to 1.0005, 1 outside
+Not a sign-off. Schematic of ccii_top; runs in build/signoff/ccii_sky130.sim.startup/spec
+"""
+
+
+def test_rows_are_read_with_verdict_worst_and_place():
+    rows = parse_rows(OUTPUT)
+    assert rows["startup_slow"] == {"met": True, "worst": 1.00003, "where": "tt temp=27 vdd=1.32"}
+    assert rows["startup_fast_0v9"]["met"] is False
+    assert rows["startup_fast_0v9"]["worst"] == pytest.approx(0.36436)
+
+
+def test_a_garbled_row_line_or_no_row_fails():
+    with pytest.raises(FaultError, match="unread row line"):
+        parse_rows("row startup_slow, met on the schematic 1.0\n")
+    with pytest.raises(FaultError, match="not a number"):
+        parse_rows("row startup_slow, met on the schematic: nan? (at least 0.95) at tt temp=27 vdd=1.2; 1 value from 1 to 1\n")
+    with pytest.raises(FaultError, match="no row"):
+        parse_rows("startup tt temp=27 vdd=1.2: slow_iref_ratio=1\n")

@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# willow/study/faults.py
+# Planted conveyor faults run on the schematic
+# ------------------------------------------------------------------------------
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tarfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# points of the schematic runs: tt at its rows' own temperatures and supplies,
+# then ss and sf at -40 C, 1.1 V
+POINTS = (("tt", ()), ("ss", ("temp=-40", "vdd=1.1")), ("sf", ("temp=-40", "vdd=1.1")))
+
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) \((.*?)\) at (.+?); "
+                 r"(\d+) values? from (\S+) to (\S+?)(?:, (\d+) outside)?$")
+
+
+class FaultError(RuntimeError):
+    pass
+
+
+def parse_rows(output):
+    """Verdict, worst value and where of every row that a signoff sim printed."""
+    rows = {}
+    for line in output.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW.match(line.strip())
+        if not match:
+            raise FaultError(f"unread row line: {line}")
+        name, verdict, worst, where = match[1], match[2], match[3], match[5]
+        try:
+            value = float(worst)
+        except ValueError as exc:
+            raise FaultError(f"row {name}: worst value {worst!r} is not a number") from exc
+        rows[name] = {"met": verdict == "met", "worst": value, "where": where}
+    if not rows:
+        raise FaultError("the run printed no row")
+    return rows
+
+
+def copy_project(folder):
+    """The committed project, with the cached sizing tables and resistor values."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    archive = folder / "head.tar"
+    subprocess.run(["git", "archive", "--format=tar", "-o", str(archive), "HEAD"], cwd=ROOT, check=True)
+    with tarfile.open(archive) as tar:
+        tar.extractall(folder, filter="data")
+    archive.unlink()
+    for cache in ("build/sizing/sweeps", "build/models"):
+        if (ROOT / cache).is_dir():
+            shutil.copytree(ROOT / cache, folder / cache)
+    return folder
+
+
+def run(command, folder, what):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FaultError(f"{what} failed in {folder}:\n{(result.stdout + result.stderr)[-2000:]}")
+    return result.stdout
+
+
+def fault_run(kit, bench, patch, folder, jobs=2):
+    """Rows of bench at every point, on a copy with patch applied (or none)."""
+    copy = copy_project(folder)
+    if patch:
+        run(["patch", "-p1", "-i", str(ROOT / patch)], copy, f"patch {patch}")
+        run([sys.executable, "-m", "willow.sizing", "--kit", kit], copy, "sizing")
+    run([sys.executable, "-m", "willow.blocks", "--kit", kit], copy, "schematic")
+    results = {}
+    for corner, extra in POINTS:
+        command = ["signoff", "sim", f"signoff/ccii_{kit}.toml", bench, "--schematic", "-j", str(jobs),
+                   "--corner", corner, "--samples", "0"]
+        for item in extra:
+            command += ["--at", item]
+        results[corner] = parse_rows(run(command, copy, f"signoff sim at {corner}"))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m willow.study.faults")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--bench", default="ccii")
+    parser.add_argument("--patch", action="append", default=[], help="fault patch; repeatable")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--build", default="build/faults")
+    args = parser.parse_args(argv)
+    cases = [("clean", None)] + [(Path(patch).stem, patch) for patch in args.patch]
+    found = {}
+    try:
+        for name, patch in cases:
+            found[name] = fault_run(args.kit, args.bench, patch, Path(args.build) / args.kit / name, args.jobs)
+    except FaultError as exc:
+        raise SystemExit(f"willow: {exc}") from exc
+    for name, _ in cases[1:]:
+        for corner, _ in POINTS:
+            for row, result in found[name][corner].items():
+                clean = found["clean"][corner].get(row)
+                if clean is None:
+                    raise SystemExit(f"willow: row {row} is missing from the clean run at {corner}")
+                change = "newly missed" if clean["met"] and not result["met"] else (
+                    "missed, as without the fault" if not result["met"] else "met")
+                print(f"{args.kit} {name} {corner} {row}: {change}; worst {result['worst']:g} at {result['where']} "
+                      f"(without the fault {clean['worst']:g})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
