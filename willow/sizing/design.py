@@ -120,17 +120,27 @@ def capacitor(kit, farads, units, columns=1):
 # Reference
 # ------------------------------------------------------------------------------
 
-def reference_resistance(kit, bias_n, units, k, iref):
+def reference_resistance(kit, bias_p, bias_n, units, k, iref, vdd):
     """Rs that carries iref: the gate-voltage difference of the diode and the K device over iref.
 
-    The K device's source sits on Rs, so its body effect is taken at that voltage;
-    a few passes settle it.
+    Each device is taken at its own drain voltage: the diode at its gate voltage,
+    the K device at what the PMOS diode and Rs leave of the supply. The K
+    device's source sits on Rs, so its body effect is taken at that voltage. A
+    few passes settle both.
     """
     w, l = bias_n["w"], bias_n["l"]
-    diode = sweep.bias(kit, "nmos", w, l, FINGERS * units, "tt", 27, iref, SIZING_VDS)
+    fingers = FINGERS * units
+    pmos = sweep.bias(kit, "pmos", bias_p["w"], bias_p["l"], fingers, "tt", 27, iref, SIZING_VDS)
+    for _ in range(4):
+        pmos = sweep.bias(kit, "pmos", bias_p["w"], bias_p["l"], fingers, "tt", 27, iref, pmos["vgs"])
+    diode = sweep.bias(kit, "nmos", w, l, fingers, "tt", 27, iref, SIZING_VDS)
+    for _ in range(4):
+        diode = sweep.bias(kit, "nmos", w, l, fingers, "tt", 27, iref, diode["vgs"])
     drop = 0.0
     for _ in range(6):
-        device = sweep.bias(kit, "nmos", w, l, FINGERS * units * k, "tt", 27, iref, SIZING_VDS, vsb=drop)
+        # above the table's highest drain voltage the device is taken at that voltage
+        drain = min(vdd - pmos["vgs"] - drop, sweep.VDS[-1])
+        device = sweep.bias(kit, "nmos", w, l, fingers * k, "tt", 27, iref, drain, vsb=drop)
         drop = diode["vgs"] - device["vgs"]
         if drop <= 0:
             raise DesignError(f"a 1:{k} reference gives no gate-voltage difference at {iref * 1e6:.3g} uA")
@@ -164,7 +174,8 @@ def size(kit, choices):
     cells["ref_p"] = {"type": "mirror", "polarity": "p", "w": wp, "l": p["l"], "ratio": 1, "units": ref_units}
     cells["ref_n"] = {"type": "mirror", "polarity": "n", "w": wn, "l": n["l"], "ratio": k, "units": ref_units,
                       "degenerated": True}
-    rs_target = reference_resistance(kit, cells["ref_n"], ref_units, k, iref)
+    rs_target = reference_resistance(kit, cells["ref_p"], cells["ref_n"], ref_units, k, iref,
+                                     choices["supply"]["vdd_nominal"])
     cells["rs"], rs = resistor(kit, rs_target, passives["rs_units"])
 
     start = devices["start"]
