@@ -151,6 +151,126 @@ def test_range_without_mid_point_fails():
 
 
 # ------------------------------------------------------------------------------
+# Y ramps
+# ------------------------------------------------------------------------------
+
+def ramp(vdd=1.2, direction=-1, step_time=bench.RAMP_STEP_S):
+    """Times and Y of one ramp as the deck draws it, one point per time step."""
+    mid, rail = vdd / 2, (0.0 if direction < 0 else vdd)
+    coarse = round((mid - bench.FINE_BAND_V) / bench.COARSE_STEP_V)
+    fine = round(bench.FINE_BAND_V / bench.FINE_STEP_V)
+    vy = [mid + direction * bench.COARSE_STEP_V * index for index in range(coarse + 1)]
+    edge = rail - direction * bench.FINE_BAND_V
+    vy += [edge + direction * bench.FINE_STEP_V * (index + 1) for index in range(fine)]
+    return [step_time * index for index in range(len(vy))], vy
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_ramp_as_drawn_passes(direction):
+    times, vy = ramp(direction=direction)
+    points = post.ramp_points(times, vy, vy, 1.2, direction)
+    assert len(points) == 35 + 125 + 1
+    assert points[-1][0] == pytest.approx(0.0 if direction < 0 else 1.2)
+
+
+@pytest.mark.parametrize("step, fails", [(0.00199, False), (0.00203, True)])
+def test_fine_step_near_the_limit(step, fails):
+    times, vy = ramp()
+    # widen one step 20 mV from VSS and shift the rest, keeping the ramp's end at VSS
+    index = next(i for i, y in enumerate(vy) if y < 0.021)
+    vy = vy[:index] + [y - (step - bench.FINE_STEP_V) for y in vy[index:-1]] + [0.0]
+    vy = [max(y, 0.0) for y in vy]
+    if fails:
+        with pytest.raises(post.FigureError, match="coarser than 2 mV"):
+            post.ramp_points(times, vy, vy, 1.2, -1)
+    else:
+        post.ramp_points(times, vy, vy, 1.2, -1)
+
+
+@pytest.mark.parametrize("step, fails", [(0.0099, False), (0.0102, True)])
+def test_coarse_step_near_the_limit(step, fails):
+    times, vy = ramp(direction=1)
+    vy[5] = vy[4] + step
+    if fails:
+        with pytest.raises(post.FigureError, match="coarser than 10 mV"):
+            post.ramp_points(times, vy, vy, 1.2, 1)
+    else:
+        post.ramp_points(times, vy, vy, 1.2, 1)
+
+
+def test_ramp_that_turns_back_fails():
+    times, vy = ramp()
+    vy[60] = vy[59] + 0.001
+    with pytest.raises(post.FigureError, match="turns back"):
+        post.ramp_points(times, vy, vy, 1.2, -1)
+
+
+def test_ramp_the_wrong_way_fails():
+    times, vy = ramp(direction=1)
+    with pytest.raises(post.FigureError, match="ends at 1.2000 V, not at 0 V"):
+        post.ramp_points(times, vy, vy, 1.2, -1)
+
+
+def test_ramp_not_from_mid_supply_fails():
+    times, vy = ramp()
+    with pytest.raises(post.FigureError, match="not at mid-supply"):
+        post.ramp_points(times[1:], vy[1:], vy[1:], 1.2, -1)
+
+
+def test_ramp_short_of_its_rail_fails():
+    times, vy = ramp(direction=1)
+    with pytest.raises(post.FigureError, match="not at 1.2 V"):
+        post.ramp_points(times[:-1], vy[:-1], vy[:-1], 1.2, 1)
+
+
+def test_ramp_time_not_rising_fails():
+    times, vy = ramp()
+    times[10] = times[9]
+    with pytest.raises(post.FigureError, match="time does not rise"):
+        post.ramp_points(times, vy, vy, 1.2, -1)
+
+
+def write_ramps(folder, vdd, low_errors, high_errors):
+    """A range file of two ramps as drawn, Vx off by errors keyed by Y in mV."""
+    times, low = ramp(vdd, -1)
+    _, high = ramp(vdd, 1)
+    rows = [" time v(y_low) v(x_low) v(vdd_low) v(y_high) v(x_high) v(vdd_high)"]
+    for t, y_low, y_high in zip(times, low, high):
+        x_low = y_low + low_errors.get(round(y_low * 1e3), 0.0)
+        x_high = y_high + high_errors.get(round(y_high * 1e3), 0.0)
+        rows.append(f" {t:.10e} {y_low:.10e} {x_low:.10e} {vdd:g} {y_high:.10e} {x_high:.10e} {vdd:g}")
+    (folder / bench.RANGE_FILE).write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("ends", [(100, 140), (140, 100)])
+def test_range_figures_take_each_end_from_its_ramp(tmp_path, ends):
+    low_end, high_end = ends
+    # the high ramp's error at the low end's Y, and the other way round, must not count
+    write_ramps(tmp_path, 1.2, {low_end - 2: 0.0101, 1200 - high_end: 0.0101},
+                {1200 - high_end + 2: -0.0101, low_end: -0.0101})
+    figures = post.range_figures(tmp_path)
+    assert figures == {"low_headroom_mv": pytest.approx(low_end), "high_headroom_mv": pytest.approx(high_end)}
+
+
+def test_range_figures_refuse_a_moving_supply(tmp_path):
+    write_ramps(tmp_path, 1.2, {}, {})
+    path = tmp_path / bench.RANGE_FILE
+    lines = path.read_text().split("\n")
+    lines[5] = lines[5].rsplit(None, 1)[0] + " 1.19"
+    path.write_text("\n".join(lines))
+    with pytest.raises(post.FigureError, match="not constant"):
+        post.range_figures(tmp_path)
+
+
+def test_ramp_lag_is_far_below_the_limit():
+    # lag of a first-order loop behind a ramp: rate / (2 pi f), at the 5 MHz floor of the Vx/Vy bandwidth
+    coarse, fine = bench.ramp_rates()
+    assert coarse / (2 * math.pi * 5e6) * 1e3 == pytest.approx(0.318, rel=0.01)
+    assert fine / (2 * math.pi * 5e6) * 1e3 == pytest.approx(0.0637, rel=0.01)
+    assert coarse / (2 * math.pi * 5e6) < post.TRACK_LIMIT_V / 30
+
+
+# ------------------------------------------------------------------------------
 # Bandwidth and peaking
 # ------------------------------------------------------------------------------
 
@@ -286,9 +406,9 @@ def test_tracking_cut_short_fails():
 # Stand-in run
 # ------------------------------------------------------------------------------
 
-def standin_deck(vdd=None, standin=STANDIN):
+def standin_deck(vdd=None, standin=STANDIN, step_time=bench.RAMP_STEP_S):
     """The deck as signoff assembles it: cells first, then the deck, then its own vdd."""
-    title, rest = bench.deck("sky130", PARAMS).split("\n", 1)
+    title, rest = bench.deck("sky130", PARAMS, step_time=step_time).split("\n", 1)
     rest = rest.replace("\n.end\n", "\n")
     tail = f".param vdd={vdd}\n" if vdd is not None else ""
     return f"{title}\n.include {standin}\n{rest}{tail}.end\n"
@@ -305,27 +425,43 @@ def standin_run(tmp_path_factory):
     return folder
 
 
+def range_crossings(vdd=1.2):
+    """Headrooms where the stand-in's clipped X, through Rout into the range load, is 10 mV off Y."""
+    share = ROUT_OHM / (bench.RANGE_LOAD_OHM + ROUT_OHM)
+    offset = 0.002 * (vdd - 1.2)
+    low_x = CLIP_LOW_V + offset + (vdd / 2 - CLIP_LOW_V - offset) * share
+    high_x = vdd - CLIP_HIGH_V + offset - (vdd / 2 - CLIP_HIGH_V + offset) * share
+    return (low_x - 0.010) * 1e3, (vdd - high_x - 0.010) * 1e3
+
+
 def expected(vdd=1.2):
-    """Hand values of the stand-in; the range ends come from its clip levels on the 2 mV grid."""
+    """Hand values of the stand-in but the range ends (range_crossings)."""
     divider = 5e3 / (5e3 + ROUT_OHM)
+    range_divider = bench.RANGE_LOAD_OHM / (bench.RANGE_LOAD_OHM + ROUT_OHM)
     tracking = 0.05 * abs(1 - divider / complex(1, bench.TRACK_HZ / FOLLOWER_POLE_HZ))
     return {
-        "low_headroom_mv": 96,
-        "high_headroom_mv": 116,
         "rx_ohm": ROUT_OHM,
         "vx_vy_bw_mhz": FOLLOWER_POLE_HZ / 1e6,
         "iz_ix_gain": COPY_GAIN,
         "iz_ix_bw_mhz": COPY_POLE_HZ / 1e6,
         "idd_ua": IDD_A * 1e6,
         "rz_kohm": RZ_OHM / 1e3,
-        "vx_psrr_db": -20 * math.log10(SUPPLY_COUPLING * divider),
+        "vx_psrr_db": -20 * math.log10(SUPPLY_COUPLING * range_divider),
         "track_error_mv": tracking * 1e3,
     }
+
+
+def assert_range_ends(found, vdd=1.2):
+    """The last point in range lies less than one fine step inside the 10 mV crossing."""
+    step = bench.FINE_STEP_V * 1e3 * 1.01
+    for name, crossing in zip(("low_headroom_mv", "high_headroom_mv"), range_crossings(vdd)):
+        assert crossing <= found[name] < crossing + step, name
 
 
 def test_standin_figures(standin_run):
     found, problems = post.figures(standin_run)
     assert problems == []
+    assert_range_ends(found)
     for name, value in expected().items():
         assert found[name] == pytest.approx(value, rel=0.03), name
     assert found["vx_vy_peak_db"] == pytest.approx(0, abs=0.01)
@@ -336,7 +472,8 @@ def test_standin_main_prints_every_figure(standin_run, capsys):
     assert post.main([str(standin_run)]) == 0
     printed = capsys.readouterr().out.split("\n")
     names = [line.split(" = ")[0] for line in printed if line]
-    assert sorted(names) == sorted(list(expected()) + ["vx_vy_peak_db", "iz_ix_peak_db"])
+    assert sorted(names) == sorted(list(expected()) + ["vx_vy_peak_db", "iz_ix_peak_db",
+                                                         "low_headroom_mv", "high_headroom_mv"])
 
 
 def test_deck_follows_a_later_vdd(tmp_path):
@@ -344,10 +481,10 @@ def test_deck_follows_a_later_vdd(tmp_path):
     assert code == 0, output[-2000:]
     found, problems = post.figures(tmp_path)
     assert problems == []
-    assert found["low_headroom_mv"] == pytest.approx(96)
-    assert found["high_headroom_mv"] == pytest.approx(116)
-    vy = sum((post.read_table(tmp_path / name)["v(y_range)"] for name in bench.RANGE_FILES), [])
-    assert max(vy) == pytest.approx(1.1)
+    assert_range_ends(found, 1.1)
+    table = post.read_table(tmp_path / bench.RANGE_FILE)
+    assert max(table["v(y_high)"]) == pytest.approx(1.1)
+    assert min(table["v(y_low)"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_swapped_standin_output_fails_the_gain(tmp_path):
@@ -359,6 +496,42 @@ def test_swapped_standin_output_fails_the_gain(tmp_path):
     assert code == 0, output[-2000:]
     found, _ = post.figures(tmp_path)
     assert found["iz_ix_gain"] == pytest.approx(-COPY_GAIN, rel=0.01)
+
+
+def slow_standin(folder, pole_hz):
+    """The stand-in with its follower pole moved to pole_hz."""
+    standin = folder / "slow.spice"
+    text = STANDIN.read_text()
+    assert "Cpole pole VSS 15.91549431p" in text
+    capacitance = 1 / (2 * math.pi * 1e3 * pole_hz)
+    standin.write_text(text.replace("Cpole pole VSS 15.91549431p", f"Cpole pole VSS {capacitance:.10g}"))
+    return standin
+
+
+def error_at(table, side, vy):
+    """Vx - Vy of one ramp at vy, linear between the two points around it."""
+    points = sorted(zip(table[f"v(y_{side})"], table[f"v(x_{side})"]))
+    for (y0, x0), (y1, x1) in zip(points, points[1:]):
+        if y0 <= vy <= y1:
+            share = (vy - y0) / (y1 - y0)
+            return x0 - y0 + share * ((x1 - y1) - (x0 - y0))
+    raise AssertionError(f"no points around {vy} V")
+
+
+@pytest.mark.parametrize("step_time", [bench.RAMP_STEP_S, 2 * bench.RAMP_STEP_S])
+def test_ramp_lag_matches_its_estimate(tmp_path, step_time):
+    # a 1 MHz follower pole: the ramp's lag rate / (2 pi f) must appear in the run,
+    # beside the static share of Rout in the range load
+    pole = 1e6
+    code, output = run_deck(tmp_path, standin_deck(standin=slow_standin(tmp_path, pole), step_time=step_time))
+    assert code == 0, output[-2000:]
+    table = post.read_table(tmp_path / bench.RANGE_FILE)
+    share = ROUT_OHM / (bench.RANGE_LOAD_OHM + ROUT_OHM)
+    coarse, fine = bench.ramp_rates(step_time)
+    for side, vy, rate in (("low", 0.4, -coarse), ("low", 0.2, -fine), ("high", 0.8, coarse), ("high", 1.0, fine)):
+        lag = -rate / (2 * math.pi * pole) * (1 - share)
+        static = (0.6 - vy) * share
+        assert error_at(table, side, vy) == pytest.approx(lag + static, abs=0.01 * abs(lag)), (side, vy)
 
 
 # ------------------------------------------------------------------------------
@@ -385,16 +558,17 @@ def second_line(replace):
 
 
 CASES = {
-    "missing range": (bench.RANGE_FILES[2], None, "ccii_range_3.txt: missing"),
+    "missing range": (bench.RANGE_FILE, None, "ccii_range.txt: missing"),
     "missing ac": (bench.AC_FILE, None, "ccii_ac.txt: missing"),
-    "missing psrr": (bench.PSRR_FILE, None, "ccii_psrr.txt: missing"),
-    "missing op": (bench.OP_FILE, None, "ccii_op.txt: missing"),
     "missing tran": (bench.TRAN_FILE, None, "ccii_tran.txt: missing"),
     "garbled": (bench.AC_FILE, second_line(lambda line: line.replace("e", "x", 1)), "not a number"),
     "short line": (bench.TRAN_FILE, second_line(lambda line: line.rsplit(None, 1)[0]), "values under"),
-    "nan": (bench.RANGE_FILES[0], second_line(lambda line: line.rsplit(None, 1)[0] + " nan"), "not finite"),
-    "empty": (bench.OP_FILE, lambda text: "", "no data rows"),
+    "nan": (bench.RANGE_FILE, second_line(lambda line: line.rsplit(None, 1)[0] + " nan"), "not finite"),
+    "empty": (bench.TRAN_FILE, lambda text: "", "no data rows"),
     "renamed column": (bench.AC_FILE, lambda text: text.replace("iz_ix", "iz_iy"), "no column iz_ix"),
+    "no ripple": (bench.AC_FILE, lambda text: text.replace("ripple", "rippel"), "no column ripple"),
+    "no supply current": (bench.TRAN_FILE, lambda text: text.replace("idd", "iss"), "no column idd"),
+    "no high ramp": (bench.RANGE_FILE, lambda text: text.replace("v(x_high)", "v(x_hi)"), "no column v(x_high)"),
 }
 
 

@@ -98,6 +98,37 @@ def headroom_mv(vy, vx, vdd, vss=0.0, limit=TRACK_LIMIT_V, mid_step=bench.COARSE
     return (ys[low] - vss) * 1e3, (vdd - ys[high]) * 1e3
 
 
+def ramp_points(times, vy, vx, vdd, direction, vss=0.0, fine_step=bench.FINE_STEP_V,
+                coarse_step=bench.COARSE_STEP_V, band=bench.FINE_BAND_V):
+    """The (Vy, Vx) points of one ramp from mid-supply to a rail, direction -1 to VSS or +1 to VDD.
+
+    The ramp must start at mid-supply, move one way only, end at its rail, and
+    step no more than fine_step within band of the rail and coarse_step elsewhere.
+    """
+    side = "low" if direction < 0 else "high"
+    if len(times) < 2:
+        raise FigureError(f"range {side}: fewer than two points")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise FigureError(f"range {side}: time does not rise")
+    mid = (vdd + vss) / 2
+    rail = vss if direction < 0 else vdd
+    tolerance = 1e-6
+    if abs(vy[0] - mid) > tolerance:
+        raise FigureError(f"range {side}: the ramp starts at {vy[0]:.4f} V, not at mid-supply {mid:.4f} V")
+    if abs(vy[-1] - rail) > tolerance:
+        raise FigureError(f"range {side}: the ramp ends at {vy[-1]:.4f} V, not at {rail:g} V")
+    for before, after in zip(vy, vy[1:]):
+        step = (after - before) * direction
+        if step < -tolerance:
+            raise FigureError(f"range {side}: Y turns back from {before:.4f} to {after:.4f} V")
+        near_rail = abs(after - rail) < band - tolerance or abs(before - rail) < band - tolerance
+        allowed = fine_step if near_rail else coarse_step
+        if step > allowed * 1.01 + tolerance:
+            raise FigureError(f"range {side}: a step of {step * 1e3:.2f} mV from {before:.4f} V, "
+                              f"coarser than {allowed * 1e3:g} mV")
+    return list(zip(vy, vx))
+
+
 def reference_index(frequencies):
     if len(frequencies) < 2:
         raise FigureError("AC: fewer than two frequencies")
@@ -172,16 +203,20 @@ def track_error_mv(times, vy, vx, period=1 / bench.TRACK_HZ, periods=bench.TRACK
 # ------------------------------------------------------------------------------
 
 def range_figures(folder):
-    vy, vx, supply = [], [], []
-    for name in bench.RANGE_FILES:
-        table = read_table(folder / name)
-        vy += column(table, "v(y_range)", name)
-        vx += column(table, "v(x_range)", name)
-        supply += column(table, "v(vdd_range)", name)
+    table = read_table(folder / bench.RANGE_FILE)
+    name = bench.RANGE_FILE
+    times = column(table, "time", name)
+    supply = column(table, "v(vdd_low)", name) + column(table, "v(vdd_high)", name)
     if max(supply) - min(supply) > 1e-6:
-        raise FigureError("range: the supply of the range fixture is not constant")
-    low, high = headroom_mv(vy, vx, supply[0])
-    return {"low_headroom_mv": low, "high_headroom_mv": high}
+        raise FigureError("range: the supply of the range fixtures is not constant")
+    vdd = supply[0]
+    low = ramp_points(times, column(table, "v(y_low)", name), column(table, "v(x_low)", name), vdd, -1)
+    high = ramp_points(times, column(table, "v(y_high)", name), column(table, "v(x_high)", name), vdd, 1)
+
+    # both ramps start at mid-supply; the low one keeps that point
+    points = low + high[1:]
+    low_mv, high_mv = headroom_mv([y for y, _ in points], [x for _, x in points], vdd)
+    return {"low_headroom_mv": low_mv, "high_headroom_mv": high_mv}
 
 
 def ac_figures(folder):
@@ -191,7 +226,7 @@ def ac_figures(folder):
     follower = column(table, "vx_vy", name)
     copy = column(table, "iz_ix", name)
 
-    # the sources drive 1 A into X and Z, so the voltages are impedances
+    # 1 A into X makes its voltage an impedance; zz is already a ratio
     figures = {}
     figures["rx_ohm"] = abs(at_reference(frequencies, column(table, "zx", name)))
     figures["vx_vy_bw_mhz"] = bandwidth_hz(frequencies, follower) / 1e6
@@ -200,26 +235,9 @@ def ac_figures(folder):
     figures["iz_ix_bw_mhz"] = bandwidth_hz(frequencies, copy) / 1e6
     figures["iz_ix_peak_db"] = peaking_db(frequencies, copy)
     figures["rz_kohm"] = abs(at_reference(frequencies, column(table, "zz", name))) / 1e3
+    ripple = at_reference(frequencies, column(table, "ripple", name))
+    figures["vx_psrr_db"] = psrr_db(ripple, at_reference(frequencies, column(table, "image", name)))
     return figures
-
-
-def psrr_figures(folder):
-    table = read_table(folder / bench.PSRR_FILE)
-    name = bench.PSRR_FILE
-    frequencies = [value.real for value in column(table, "frequency", name)]
-    if len(frequencies) != 1 or abs(frequencies[0] / REFERENCE_HZ - 1) > 1e-3:
-        raise FigureError(f"{name}: expected one point at {REFERENCE_HZ:g} Hz")
-    ripple = column(table, "v(vdd_follow)", name)[0]
-    image = column(table, "v(x_follow)", name)[0]
-    return {"vx_psrr_db": psrr_db(ripple, image)}
-
-
-def supply_figures(folder):
-    table = read_table(folder / bench.OP_FILE)
-    current = column(table, "idd", bench.OP_FILE)
-    if len(current) != 1:
-        raise FigureError(f"{bench.OP_FILE}: expected one operating point, found {len(current)}")
-    return {"idd_ua": current[0] * 1e6}
 
 
 def tracking_figures(folder):
@@ -227,10 +245,15 @@ def tracking_figures(folder):
     name = bench.TRAN_FILE
     times = column(table, "time", name)
     error = track_error_mv(times, column(table, "v(y_follow)", name), column(table, "v(x_follow)", name))
-    return {"track_error_mv": error}
+
+    # the run's first point is its operating point, at Vy = VDD/2
+    if times[0] != 0:
+        raise FigureError(f"{name}: the first point is at {times[0]:g} s, not at the operating point")
+    return {"track_error_mv": error, "idd_ua": column(table, "idd", name)[0] * 1e6}
 
 
-PARTS = (range_figures, ac_figures, psrr_figures, supply_figures, tracking_figures)
+PARTS = (range_figures, ac_figures, tracking_figures)
+
 
 
 def figures(folder):
