@@ -27,7 +27,7 @@ AC_LOAD_OHM = 5e3
 TRACK_HZ = 100e3
 TRACK_AMPLITUDE_V = 0.05
 TRACK_PERIODS = 2
-TRACK_STEP_S = 100e-9
+TRACK_STEP_S = 50e-9
 
 # SPICE scale suffixes
 SUFFIXES = ((1e9, "g"), (1e6, "meg"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"))
