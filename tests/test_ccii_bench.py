@@ -569,6 +569,8 @@ CASES = {
     "no ripple": (bench.AC_FILE, lambda text: text.replace("ripple", "rippel"), "no column ripple"),
     "no supply current": (bench.TRAN_FILE, lambda text: text.replace("idd", "iss"), "no column idd"),
     "no high ramp": (bench.RANGE_FILE, lambda text: text.replace("v(x_high)", "v(x_hi)"), "no column v(x_high)"),
+    "no operating point": (bench.TRAN_FILE, lambda text: "\n".join(text.split("\n")[:1] + text.split("\n")[2:]),
+                           "not at the operating point"),
 }
 
 

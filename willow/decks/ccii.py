@@ -71,7 +71,7 @@ def deck(kit, params, step_time=RAMP_STEP_S):
         "* Y ramps from mid-supply to VSS on one and to VDD on the other. A transient ramp",
         "* in place of a dc sweep, because under ngbehavior=hsa every dc point of this",
         "* circuit falls back to gmin stepping.",
-        f"* The low conveyor carries the supply ripple (PSRR), the high one the AC voltage at Z (Rz).",
+        "* The low conveyor carries the supply ripple (PSRR), the high one the AC voltage at Z (Rz).",
         "Vdd_low vdd_low 0 dc {vdd} ac 1",
         f"Vy_low y_low 0 pwl(0 {{vdd/2}} {{{coarse_end}}} {band} {{{ramp_end}}} 0)",
         "Xlow vdd_low 0 y_low x_low z_low ccii_top",

@@ -255,7 +255,6 @@ def tracking_figures(folder):
 PARTS = (range_figures, ac_figures, tracking_figures)
 
 
-
 def figures(folder):
     """Every figure that could be computed, and the reasons of those that could not."""
     found, problems = {}, []
