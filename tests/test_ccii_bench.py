@@ -132,10 +132,11 @@ def test_range_to_the_rails():
     assert post.headroom_mv(vy, list(vy), 1.1) == pytest.approx((0, 0), abs=1e-6)
 
 
-def test_range_off_at_mid_supply_fails():
+def test_range_off_at_mid_supply_is_empty():
     vy = sweep()
-    with pytest.raises(post.FigureError, match="mid-supply"):
-        post.headroom_mv(vy, follower(vy, {600: 0.0101}), 1.2)
+    assert post.headroom_mv(vy, follower(vy, {600: 0.0101}), 1.2) == pytest.approx((600, 600))
+    # just inside the limit at mid-supply the range goes on to the rails
+    assert post.headroom_mv(vy, follower(vy, {600: 0.0099}), 1.2) == pytest.approx((0, 0), abs=1e-6)
 
 
 def test_range_short_of_a_rail_fails():

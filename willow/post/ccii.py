@@ -86,9 +86,10 @@ def headroom_mv(vy, vx, vdd, vss=0.0, limit=TRACK_LIMIT_V, mid_step=bench.COARSE
     start = min(range(len(ys)), key=lambda index: abs(ys[index] - mid))
     if abs(ys[start] - mid) > mid_step / 2 + 1e-9:
         raise FigureError(f"range: no point within {mid_step / 2 * 1e3:g} mV of mid-supply {mid:.4f} V")
+    # an empty range puts both of its ends at mid-supply, which fails both rows
+    # and lets the run's other figures stand
     if errors[start] > limit:
-        raise FigureError(f"range: |Vx - Vy| is {errors[start] * 1e3:.2f} mV at mid-supply, "
-                          f"never within {limit * 1e3:g} mV")
+        return (mid - vss) * 1e3, (vdd - mid) * 1e3
     low = start
     while low > 0 and errors[low - 1] <= limit:
         low -= 1
