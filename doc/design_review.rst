@@ -35,37 +35,37 @@ pending row under which it will come.
      - Supply current above 150 uA at ff with low resistance, 125 C, 1.32 V. ngspice ignores the temperature coefficient of res_xhigh_po, so SKY130 silicon draws about 1.3 times the simulated current.
      - fatal
      - A budget of 70 uA at tt, 27 C, 1.2 V, and a second simulation with a linear resistor that carries the card's tc1 and tc2. The gap is stated in the datasheet (sections 2.4 and 2.5).
-     - Study totals at ff and ss_lowrc, 125 C, 1.32 V, simulated and corrected, and a test case that holds the flat simulated resistance beside the calculated one (``willow:sizing:sky130``, ``willow:sizing:sg13g2``). Row supply_current (``ccii_sky130:spec``, ``ccii_sg13g2:spec``). The tool gap stays open as ``willow:model:sky130_xhigh_po_tc``.
+     - Supply-current table of the Willow conveyor sizing study at every crossing, simulated and, for SKY130, with the card's coefficients on a linear resistor. The study reads tc1 and tc2 from the kit's model card and stops if they differ from the values above. Row supply_current on the schematic (section 5 of the study; ``ccii_sky130:spec``, ``ccii_sg13g2:spec`` until the layout exists). The tool gap stays open as ``willow:model:sky130_xhigh_po_tc``.
    * - 2
      - Vx/Vy bandwidth below 5 MHz at ss and sf, -40 C, 1.1 V. With 5 kohm at X the loop runs at about 0.6 of gm1/Cc, and the input-stage Gm at VDD/2 is only 83 to 106 uS.
      - fatal
      - Cc of about 1.2 pF from the slow-corner Gm with the load factor. Phase margin is checked at ff, 125 C, 1.32 V with and without the load, and tail-current steering is added if one Cc cannot serve both ends (sections 2.3 and 2.6).
-     - Study AC runs at those crossings (``willow:sizing:sky130``, ``willow:sizing:sg13g2``). Rows vx_vy_bandwidth, vx_vy_peaking and iz_ix_peaking (``ccii_sky130:spec``, ``ccii_sg13g2:spec``). Crossing runs (``willow:crossings``).
+     - Phase-margin table of the sizing study at every crossing, loaded and unloaded. Rows vx_vy_bandwidth, vx_vy_peaking and iz_ix_peaking on the schematic at every point (section 5 of the study). iz_ix_peaking is missed on SKY130 (``ccii_sky130:spec:iz_ix_peaking*``).
    * - 3
      - The biquad_model row compared the filter with Equations 23 to 25, which hold only at low frequency. The scalar model missed by up to 1.8 dB at f0 = 318 kHz, which uses up the 1 dB limit.
      - serious
      - The post script solves Figure 12 by nodal analysis with the Equation 22 port model of each conveyor. Equations 23 to 25 remain the check of f0 and Q (section 5.2).
-     - Tests that alpha = beta = 1 gives Equation 12 and that a synthetic one-pole beta is tracked by the nodal model. Row biquad_model at tt, ss and ff (``ccii_sky130:spec``, ``ccii_sg13g2:spec``).
+     - tests/test_biquad.py: alpha = beta = 1 gives Equation 12 for all five excitations, a synthetic one-pole beta at 5 MHz is tracked by the nodal model, and f0 and Q from Equations 24 and 25 agree with the nodal band-pass. The two-conveyor circuit that gives Equation 12 has the non-ideal constant alpha1 alpha2 beta1 in place of the alpha1 beta1 beta2 of Equation 23, so the hand check uses that product. Row biquad_model at tt, ss and ff on the schematic (section 5 of the study).
    * - 4
      - A loop-gain floor of 60 leaves 9.2 mV of error at VDD/2 and 19.5 mV at the top of the range, more than the offset and range rows allow.
      - serious
      - Floors of 200 at VDD/2 and 120 at the range ends, and a mismatch target of sigma below 2.5 mV (sections 2.1 and 2.7).
-     - Study loop gain and \|Vx - Vy\| at VDD/2 and at the range ends at every crossing (``willow:sizing:sky130``, ``willow:sizing:sg13g2``, ``willow:crossings``). Rows offset, y_range_low and y_range_high (``ccii_sky130:spec``, ``ccii_sg13g2:spec``).
+     - Loop-gain table of the sizing study with \|Vx - Vy\| at VDD/2 and at the range ends at every crossing, floors marked. Rows offset, y_range_low and y_range_high on the schematic (section 5 of the study).
    * - 5
      - The reset that alterparam needs restores the deck temperature, so in-run values at -40 C and 125 C are in fact 27 C values.
      - serious
      - Offset runs once per sample and condition under signoff. The reference deck sets the temperature after every reset and prints it with each value (section 5.2).
-     - A test that compares an in-run -40 C value with a separate run at .temp -40, written with the reference bench (``ccii_sky130:spec``, ``ccii_sg13g2:spec``).
+     - tests/test_ref_benches.py compares an in-run -40 C value, taken after two resets, with a separate run at .temp -40 on both kits (within 0.1 %), and the post script refuses a point whose read-back temperature differs from the one asked for.
    * - 6
      - CI would need about 71 minutes on 2 cores, because SG13G2 PSP runs take 17.8 s to 65 s each.
      - serious
      - Biquad and 0.9 V stretch rows at tt, ss and ff only, coarse DC steps away from the range ends, startup steps of 1 us or more outside the ramps, and every bench timed on the first schematic (section 5.6).
-     - The wall time of each configuration printed by CI, with the run time of each conveyor bench recorded when it is added (``ccii_sky130:spec``, ``ccii_sg13g2:spec``).
+     - Bench run times on the schematic at every corner and the CI estimate, in section 6 of the sizing study. The ccii bench replaces its DC sweeps by transient ramps and the startup bench holds one top, because the sign-off runs of SKY130 use ngspice's hsa mode, in which every DC sweep point of this conveyor needed gmin stepping.
    * - 7
      - Cutting the follower W to one fifth raises VGSf and improves the top of the range, so the fault misses its intended row. The first SG13G2 sizes left the level-shifted tail only 8 to 28 mV.
      - serious
      - Each fault is run on the schematic before its [[fault]] entry names the row it really fails, or its miss is listed as pending. SG13G2 followers keep 4 Ut on the level-shifted tail at Y = VDD - 0.15 V (sections 2.1 and 5.3).
-     - Fault runs on the schematic at tt and at ss and sf, -40 C, 1.1 V (``ccii_sky130:faults``, ``ccii_sg13g2:faults``). Row y_range_high on SG13G2 (``ccii_sg13g2:spec``, ``willow:sizing:sg13g2``).
+     - Fault runs on the schematic at tt and at ss and sf, -40 C, 1.1 V, with the rows each fault misses, in section 7 of the sizing study (willow.study.faults). The [[fault]] entries come with the layout. Level-shifted tail headroom at Y = VDD - 0.15 V in the study's headroom tables, and row y_range_high on SG13G2.
    * - 8
      - A pocket dummy tied to VSS forward-biases the isolated p-well. At ff, 125 C, 1.32 V the follower gain fell from 0.99 to 0.41 and each follower drew 49 uA more.
      - serious
@@ -75,7 +75,7 @@ pending row under which it will come.
      - The start-up ratio cannot show an injector that stays on, and two zero currents also give a ratio near one. An lvt PMOS of W/L 5/0.35 leaks 2.2 uA at ff, 125 C, 1.32 V.
      - minor
      - Devices meant to be off are nfet_01v8 or long-channel. The startup deck stops with an error below half the design current (section 2.4).
-     - Study injector current after start at every crossing, and a planted patch that holds the injector on (``willow:study:startup_injector``). Startup deck error (``ccii_sky130:spec``, ``ccii_sg13g2:spec``).
+     - Start-up table of the sizing study at every crossing. The startup deck prints an error line and no figure below half the design current, which tests/test_ref_benches.py checks on a stand-in that never starts. The planted patch that holds the injector on is not written yet (``willow:study:startup_injector``).
    * - 10
      - A PSRR fixture whose Y and load returns follow VDD/2 reads about 6 dB whatever the circuit.
      - minor (stretch row)
@@ -87,10 +87,14 @@ pending row under which it will come.
 
 The two cases of the Cases from a second review of the plan were found by
 reading the plan and the specification, not by simulation. Both are rated
-serious because each would break a binding row at some corner if a run
-confirms it. Neither case has been simulated, and either may prove wrong. The
-table below lists them as second-review cases 1 and 2, with sections of the
-Willow conveyor architecture in the failing case column.
+serious because each would break a binding row at some corner. The sizing
+study has since run both on the schematic. Case 1 holds on SKY130, where
+Iz/Ix peaks by more than 1 dB at every crossing, and not on SG13G2, whose
+output branch carries 16 times the tail current. Case 2 held in a first run,
+where the range at ff, 125 C, 1.32 V ended 518 mV above VSS, and the floor
+followers answer it. The table below lists them as second-review cases 1 and
+2, with sections of the Willow conveyor architecture in the failing case
+column.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -105,19 +109,20 @@ Willow conveyor architecture in the failing case column.
      - With X driven by a current, the input stage returns Gm Vx to X through Cc. Above the loop's unity-gain frequency Iz/Ix peaks at about 1 + Gm/gm_out, which the planned sizes put at 2 to 3 dB against the 1 dB limit (sections 2.3 and 2.5).
      - serious (from reading)
      - gm_out of at least about 12 times the total input-stage Gm at every crossing, which holds the rise near 0.7 dB. Branch currents are re-split and Cc is chosen to suit.
-     - The sizing study reports Iz/Ix peaking beside phase margin (``willow:sizing:sky130``, ``willow:sizing:sg13g2``). Row iz_ix_peaking (``ccii_sky130:spec``, ``ccii_sg13g2:spec``). Not yet run.
+     - Phase-margin table of the sizing study with Iz/Ix peaking, and the Gm/gm_out column of its Gm table, at every crossing. SKY130 misses the row at every point, which three recorded attempts did not close (section 4.3 of the study; ``ccii_sky130:spec:iz_ix_peaking*``, ``willow:sizing:sky130``).
    * - 2
      - SKY130 at ff, 125 C, Y = 0.15 V. Both followers cut off and the shifted-pair gates fall to VSS. The shifted pair goes into triode and joins the folded nodes through its tail node, and loop gain collapses (sections 2.1 and 8).
      - serious (from reading)
      - Clamp both shifted-pair gates at a floor when the followers cut off, for example with a second follower from a fixed bias. Turning off the tail alone leaves the short. Both pairs are checked against the folded-node window.
-     - Sizing study at that crossing (``willow:sizing:sky130``). Rows y_range_low and offset (``ccii_sky130:spec``). Not yet run.
+     - Floor followers from a bias one pair VSG below the cascode bias (the FL node of the reference), and the folded-node window table of the sizing study at Y = VSS + 0.15 V at every crossing. Row y_range_low on the schematic (section 5 of the study).
 
 3. Coverage so far
 ==================
 
-The library now holds all seven primitives on both kits. Finding 8 is the
-only one whose part is built: its shifter_gain row and its pocket-tie rule
-check run in CI, and its study figure comes with the sizing study. The other
-findings and both second-review cases belong to the conveyor, its benches and
-its sizing study, and each covering test comes with that part under the
-pending row named in the tables above.
+The library holds all seven primitives on both kits, and the conveyor, its
+reference, its benches and its sizing study now exist on the schematic.
+Finding 8 is covered in CI. The other findings and both second-review cases
+are covered by the tests and study tables named above. Their rows are judged
+on the schematic only, because the conveyor has no layout yet, and the
+conveyor configurations do not run in CI (section 6 of the Willow conveyor
+sizing study gives the time they need).
