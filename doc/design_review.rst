@@ -92,10 +92,9 @@ study has since run both on the schematic. Case 1 holds on SKY130, where
 Iz/Ix peaks by more than 1 dB at every crossing, and not on SG13G2, whose
 output branch carries 16 times the tail current. Case 2 held in a first run
 (an uncommitted fixture run of the first sizes on 2026-12-24), where the range
-at ff, 125 C, 1.32 V ended 518 mV above VSS, and the floor
-followers answer it. The table below lists them as second-review cases 1 and
-2, with sections of the Willow conveyor architecture in the failing case
-column.
+at ff, 125 C, 1.32 V ended 518 mV above VSS, and the floor followers answer
+it. The table below lists them as second-review cases 1 and 2, with sections
+of the Willow conveyor architecture in the failing case column.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
