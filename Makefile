@@ -7,9 +7,12 @@ PYTHON  ?= python3
 JOBS    ?= 2
 KITS    := sky130 sg13g2
 CONFIGS := primitives_sky130 primitives_sg13g2
+# the conveyor runs on its schematic until its layout exists; its benches take
+# longer than CI allows (doc/sizing_study.rst, section 6), so it has its own target
+CONVEYOR := ccii_sky130 ccii_sg13g2
 DEPS    := build/.deps
 
-.PHONY: all layouts schematics sizing benches checks signoff test clean
+.PHONY: all layouts schematics sizing benches checks signoff conveyor study test clean
 
 all: signoff
 
@@ -43,7 +46,7 @@ checks: layouts
 # every configuration runs even after one fails, and each prints its wall time
 define SIGNOFF
 	@status=0; \
-	for config in $(CONFIGS); do \
+	for config in $(1); do \
 	    start=$$(date +%s); \
 	    signoff run signoff/$$config.toml || status=1; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
@@ -52,12 +55,20 @@ define SIGNOFF
 endef
 
 signoff: layouts schematics
-	$(SIGNOFF)
+	$(call SIGNOFF,$(CONFIGS))
+
+conveyor: schematics
+	$(call SIGNOFF,$(CONVEYOR))
+
+# the sizing study's runs and tables; name the run with RUN=...
+RUN ?= study
+study: schematics
+	$(PYTHON) -m willow.study $(foreach kit,$(KITS),--kit $(kit)) --run-name $(RUN) --out doc/sizing_study_tables.rst
 
 test: layouts schematics
 	$(PYTHON) -m pytest -q
 	$(CHECKS)
-	$(SIGNOFF)
+	$(call SIGNOFF,$(CONFIGS))
 
 clean:
 	rm -rf build

@@ -14,8 +14,10 @@ On a fresh machine with the tools listed below, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds every layout and netlist into build/, and runs `signoff run` on every configuration |
-| `make test` | the same build, then the unit tests (pytest), the own layout rule checks on every built cell, and `signoff run` on every configuration; it fails when any of them fails |
+| `make` | installs the Python packages, builds every layout and netlist into build/, and runs `signoff run` on the primitive configurations |
+| `make test` | the same build, then the unit tests (pytest), the own layout rule checks on every built cell, and `signoff run` on the primitive configurations; it fails when any of them fails |
+| `make conveyor` | renders the conveyor schematics and runs `signoff run` on signoff/ccii_sky130.toml and ccii_sg13g2.toml, which judge the schematic until the layout exists; it takes longer than CI allows |
+| `make study RUN=name` | the sizing study's runs, and its tables in doc/sizing_study_tables.rst |
 
 `make JOBS=8` runs eight Magic jobs at once (the default is 2). `make checks`
 runs only the build and the own layout rule checks. `make schematics` renders
