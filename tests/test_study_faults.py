@@ -11,6 +11,7 @@ OUTPUT = """\
 startup tt temp=-40 vdd=0.9: slow_rs=0.052415, fast_rs=0.019097, slow_iref_ratio=1.0001, fast_iref_ratio=0.36436
 row startup_slow, met on the schematic: 1.00003 (at least 0.95, at most 1.05) at tt temp=27 vdd=1.32; 6 values from 1 to 1
 row startup_fast_0v9, missed on the schematic: 0.36436 (at least 0.95, at most 1.05) at tt temp=-40 vdd=0.9; 3 values from 0.36436 to 1.0005, 1 outside
+row y_range_low, met on the schematic: 27 mV (at most 150) at tt temp=125 vdd=1.1; 6 values from 0 to 27
 Not a sign-off. Schematic of ccii_top; runs in build/signoff/ccii_sky130.sim.startup/spec
 """
 
@@ -20,6 +21,8 @@ def test_rows_are_read_with_verdict_worst_and_place():
     assert rows["startup_slow"] == {"met": True, "worst": 1.00003, "where": "tt temp=27 vdd=1.32"}
     assert rows["startup_fast_0v9"]["met"] is False
     assert rows["startup_fast_0v9"]["worst"] == pytest.approx(0.36436)
+    # a unit between the value and the limits
+    assert rows["y_range_low"] == {"met": True, "worst": 27.0, "where": "tt temp=125 vdd=1.1"}
 
 
 def test_a_garbled_row_line_or_no_row_fails():

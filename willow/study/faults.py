@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # then ss and sf at -40 C, 1.1 V
 POINTS = (("tt", ()), ("ss", ("temp=-40", "vdd=1.1")), ("sf", ("temp=-40", "vdd=1.1")))
 
-ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) \((.*?)\) at (.+?); "
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+)(?: [^\s(]+)? \((.*?)\) at (.+?); "
                  r"(\d+) values? from (\S+) to (\S+?)(?:, (\d+) outside)?$")
 
 
@@ -62,9 +62,12 @@ def copy_project(folder):
     return folder
 
 
-def run(command, folder, what):
+def run(command, folder, what, missed_rows_allowed=False):
+    """Output of a command; signoff sim exits 1 when a row is missed, which a fault run expects."""
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
+    finished = result.returncode == 0 or (missed_rows_allowed and result.returncode == 1
+                                          and "Not a sign-off." in result.stdout)
+    if not finished:
         raise FaultError(f"{what} failed in {folder}:\n{(result.stdout + result.stderr)[-2000:]}")
     return result.stdout
 
@@ -82,7 +85,7 @@ def fault_run(kit, bench, patch, folder, jobs=2):
                    "--corner", corner, "--samples", "0"]
         for item in extra:
             command += ["--at", item]
-        results[corner] = parse_rows(run(command, copy, f"signoff sim at {corner}"))
+        results[corner] = parse_rows(run(command, copy, f"signoff sim at {corner}", missed_rows_allowed=True))
     return results
 
 
