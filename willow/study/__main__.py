@@ -12,7 +12,7 @@ from ..corners import limits_path
 from ..kits import get_kit
 from . import decks, measure, predict, run, tables
 
-BENCHES = ("ccii", "startup", "offset")
+BENCHES = ("ccii", "startup", "offset", "biquad")
 
 
 def comparisons(kit, record):

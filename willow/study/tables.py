@@ -249,22 +249,23 @@ def binding_limits(limits_path):
 
 
 def signoff_table(kit, rows, limits, title):
-    """Binding rows by point, schematic values only, misses marked."""
+    """Binding rows at every point, one line per point, schematic values only, misses marked."""
     schematic = [row for row in rows if row["netlist"] == "schematic" and row["row"] in limits]
     if not schematic:
         raise TableError(f"{title}: no schematic value of a binding row")
     points = sorted({row["where"] for row in schematic})
     names = [name for name in limits if any(row["row"] == name for row in schematic)]
     lines = []
-    for name in names:
-        low, high, unit = limits[name]
+    for point in points:
         cells = []
-        for point in points:
+        for name in names:
+            low, high, _ = limits[name]
             found = [row["value"] for row in schematic if row["row"] == name and row["where"] == point]
             if not found:
                 cells.append("")
                 continue
             worst = [value for value in found if beyond(value, low, high)]
             cells.append(cell(worst[0] if worst else found[0], 3, low, high))
-        lines.append([f"{name} ({unit})" if unit else name] + cells)
-    return list_table(title, ["Row"] + points, lines)
+        lines.append([point] + cells)
+    header = [f"{name} ({limits[name][2]})" if limits[name][2] else name for name in names]
+    return list_table(title, ["Point"] + header, lines)
