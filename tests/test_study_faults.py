@@ -12,6 +12,7 @@ startup tt temp=-40 vdd=0.9: slow_rs=0.052415, fast_rs=0.019097, slow_iref_ratio
 row startup_slow, met on the schematic: 1.00003 (at least 0.95, at most 1.05) at tt temp=27 vdd=1.32; 6 values from 1 to 1
 row startup_fast_0v9, missed on the schematic: 0.36436 (at least 0.95, at most 1.05) at tt temp=-40 vdd=0.9; 3 values from 0.36436 to 1.0005, 1 outside
 row y_range_low, met on the schematic: 27 mV (at most 150) at tt temp=125 vdd=1.1; 6 values from 0 to 27
+row y_range_high, met on the schematic: 0 mV (at most 150) at ss temp=-40.0 vdd=1.1
 Not a sign-off. Schematic of ccii_top; runs in build/signoff/ccii_sky130.sim.startup/spec
 """
 
@@ -23,6 +24,8 @@ def test_rows_are_read_with_verdict_worst_and_place():
     assert rows["startup_fast_0v9"]["worst"] == pytest.approx(0.36436)
     # a unit between the value and the limits
     assert rows["y_range_low"] == {"met": True, "worst": 27.0, "where": "tt temp=125 vdd=1.1"}
+    # a run of one point gives no count of values
+    assert rows["y_range_high"] == {"met": True, "worst": 0.0, "where": "ss temp=-40.0 vdd=1.1"}
 
 
 def test_a_garbled_row_line_or_no_row_fails():

@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parents[2]
 # then ss and sf at -40 C, 1.1 V
 POINTS = (("tt", ()), ("ss", ("temp=-40", "vdd=1.1")), ("sf", ("temp=-40", "vdd=1.1")))
 
-ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+)(?: [^\s(]+)? \((.*?)\) at (.+?); "
-                 r"(\d+) values? from (\S+) to (\S+?)(?:, (\d+) outside)?$")
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+)(?: [^\s(]+)? \((.*?)\) at ([^;]+?)"
+                 r"(?:; (\d+) values? from (\S+) to (\S+?)(?:, (\d+) outside)?)?$")
 
 
 class FaultError(RuntimeError):
@@ -85,7 +85,9 @@ def fault_run(kit, bench, patch, folder, jobs=2):
                    "--corner", corner, "--samples", "0"]
         for item in extra:
             command += ["--at", item]
-        results[corner] = parse_rows(run(command, copy, f"signoff sim at {corner}", missed_rows_allowed=True))
+        output = run(command, copy, f"signoff sim at {corner}", missed_rows_allowed=True)
+        (copy / f"sim_{corner}.txt").write_text(output)
+        results[corner] = parse_rows(output)
     return results
 
 
