@@ -3,6 +3,8 @@
 # Reading the rows of a schematic fault run
 # ------------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from willow.study.faults import FaultError, parse_rows
@@ -13,6 +15,7 @@ row startup_slow, met on the schematic: 1.00003 (at least 0.95, at most 1.05) at
 row startup_fast_0v9, missed on the schematic: 0.36436 (at least 0.95, at most 1.05) at tt temp=-40 vdd=0.9; 3 values from 0.36436 to 1.0005, 1 outside
 row y_range_low, met on the schematic: 27 mV (at most 150) at tt temp=125 vdd=1.1; 6 values from 0 to 27
 row y_range_high, met on the schematic: 0 mV (at most 150) at ss temp=-40.0 vdd=1.1
+row rx, not measured: 6 of 6 runs gave no value
 Not a sign-off. Schematic of ccii_top; runs in build/signoff/ccii_sky130.sim.startup/spec
 """
 
@@ -26,6 +29,8 @@ def test_rows_are_read_with_verdict_worst_and_place():
     assert rows["y_range_low"] == {"met": True, "worst": 27.0, "where": "tt temp=125 vdd=1.1"}
     # a run of one point gives no count of values
     assert rows["y_range_high"] == {"met": True, "worst": 0.0, "where": "ss temp=-40.0 vdd=1.1"}
+    # a row with no value counts as missed
+    assert rows["rx"]["met"] is False and math.isnan(rows["rx"]["worst"])
 
 
 def test_a_garbled_row_line_or_no_row_fails():

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # then ss and sf at -40 C, 1.1 V
 POINTS = (("tt", ()), ("ss", ("temp=-40", "vdd=1.1")), ("sf", ("temp=-40", "vdd=1.1")))
 
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
 ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+)(?: [^\s(]+)? \((.*?)\) at ([^;]+?)"
                  r"(?:; (\d+) values? from (\S+) to (\S+?)(?:, (\d+) outside)?)?$")
 
@@ -30,6 +32,10 @@ def parse_rows(output):
     rows = {}
     for line in output.splitlines():
         if not line.startswith("row "):
+            continue
+        unmeasured = UNMEASURED.match(line.strip())
+        if unmeasured:
+            rows[unmeasured[1]] = {"met": False, "worst": math.nan, "where": unmeasured[2]}
             continue
         match = ROW.match(line.strip())
         if not match:
