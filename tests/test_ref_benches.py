@@ -26,6 +26,9 @@ PLANTED_OFFSET_MV = 2.5
 # in-run point compared with a separate run: the last supply step, after two resets
 SEPARATE = (1.32, -40)
 
+# a startup run away from 27 C, whose fast ramp comes after a reset
+COLD = -40
+
 
 def standin_params(kit):
     return tomllib.loads((CASES / f"ref_standin_{kit}.toml").read_text())
@@ -80,6 +83,22 @@ def separate_deck(kit, params):
     return "\n".join(lines) + "\n"
 
 
+def traced_startup(kit, params):
+    """The startup deck, printing the supply of the operating point and of each transient's start."""
+    text = startup.deck(kit, params)
+    text, count = re.subn(r"(?m)^op$", "op\nlet supply_op = v(vdd)\necho \"supply_op_v = $&supply_op\"", text)
+    assert count == 1
+    runs = iter(["slow", "fast"])
+
+    def trace(match):
+        name = next(runs)
+        return f"{match[0]}\nlet {name}_start = v(vdd)[0]\necho \"{name}_start_v = $&{name}_start\""
+
+    text, count = re.subn(r"(?m)^tran .*$", trace, text)
+    assert count == 2
+    return text
+
+
 def value(output, name):
     found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
     assert len(found) == 1, f"{name} printed {len(found)} times:\n{output[-1500:]}"
@@ -102,6 +121,7 @@ def runs(tmp_path_factory):
                                  metered_standin(kit, root / kit / "metered"),
                                  {"temp": SEPARATE[1], "vdd": SEPARATE[0]})
         jobs[kit, "startup"] = (kit, startup.deck(kit, params), standin, {})
+        jobs[kit, "startup_cold"] = (kit, traced_startup(kit, params), standin, {"temp": COLD})
         jobs[kit, "dead"] = (kit, startup.deck(kit, params),
                              patched_standin(kit, root / kit / "patched"), {})
         jobs[kit, "offset"] = (kit, offset.deck(kit, params), standin, {})
@@ -193,13 +213,51 @@ def test_current_floor_is_half_the_design_value(runs):
     assert "iref_ratio" not in past
 
 
+@pytest.mark.parametrize("kit", KITS)
+def test_startup_supply_is_dc_in_the_operating_point_and_a_ramp_in_each_transient(kit, runs):
+    output, _ = runs[kit, "startup_cold"]
+    assert value(output, "supply_op_v") == pytest.approx(1.2)
+    assert value(output, "slow_start_v") == 0
+    assert value(output, "fast_start_v") == 0
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_startup_keeps_the_run_temperature_after_the_reset(kit, runs):
+    cold, _ = runs[kit, "startup_cold"]
+    assert re.findall(r"(?m)^temperature of the (\w+) ramp: (\S+) C$", cold) == [
+        ("slow", f"{COLD:g}"), ("fast", f"{COLD:g}")]
+    assert value(cold, "slow_iref_ratio") == pytest.approx(1, abs=0.01)
+    assert value(cold, "fast_iref_ratio") == pytest.approx(1, abs=0.01)
+
+    # the stand-in's current at -40 C is far from its 27 C value, so a fast
+    # ramp run back at 27 C would give a ratio far from one
+    current = r"(?m)^reference current in the operating point: (\S+) A$"
+    warm, _ = runs[kit, "startup"]
+    assert abs(float(re.search(current, cold)[1]) / float(re.search(current, warm)[1]) - 1) > 0.05
+
+
 def test_startup_transient_steps():
-    text = startup.deck("sky130", standin_params("sky130"))
-    assert re.search(r"(?m)^tran 1u 0\.0011 0 1e-05$", text)
-    fast = re.search(r"(?m)^Vfast .*PWL\((.*)\)$", text)[1].split()
-    times = [float(t) for t in fast[::2]]
-    assert times[-1] == pytest.approx(1e-6) and max(b - a for a, b in zip(times, times[1:])) <= 1e-7 + 1e-15
-    assert re.search(r"at=0\.0011$", text, re.M) and re.search(r"at=0\.000101$", text, re.M)
+    params = standin_params("sky130")
+    text = startup.deck("sky130", params)
+    assert re.findall(r"(?m)^\.param tramp=(\S+)$", text) == ["0.001"]
+
+    # one conveyor on one supply, and the copy of Rs
+    units = params["reference"]["rs_units"]
+    assert len(re.findall(r"(?m)^V", text)) == 2 and len(re.findall(r"(?m)^X", text)) == 1 + units
+    supply = re.search(r"(?m)^Vdd vdd 0 dc \{vdd\} pwl\((.*)\)$", text)[1].split()
+    assert supply[:2] == ["0", "0"] and supply[-2:] == ["{tramp*1}", "{vdd*1}"]
+    shares = [float(t.strip("{}").split("*")[1]) for t in supply[2::2]]
+    assert shares == [float(v.strip("{}").split("*")[1]) for v in supply[3::2]]
+    assert max(b - a for a, b in zip([0] + shares, shares)) == pytest.approx(0.1)
+
+    # the slow transient, then the fast one after the ramp time is changed
+    control = text[text.index(".control"):].splitlines()
+    runs = [n for n, line in enumerate(control) if line.startswith("tran ")]
+    assert [control[n] for n in runs] == ["tran 1u 0.0011 0 1e-05", "tran 1u 0.000101 0 1e-06"]
+    assert control[runs[0] + 1:runs[1]].count("reset") == 1
+    assert control.index("alterparam tramp = 1e-06") < control.index("reset") < runs[1]
+    assert re.search(r"slow_rs find v\(xdut.xref.rs\) at=0\.0011$", text, re.M)
+    assert re.search(r"fast_rs find v\(xdut.xref.rs\) at=0\.000101$", text, re.M)
 
 
 # ------------------------------------------------------------------------------
