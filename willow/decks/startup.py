@@ -13,8 +13,9 @@ SETTLE = 100e-6
 # corners of each ramp, each a breakpoint, so only the ramp gets fine steps
 RAMP_POINTS = 10
 
-# longest steps after each ramp; 10 us after the fast one read 0.3 % low on
-# the SKY130 schematic at -40 C, 1.32 V, 1 us read 0.1 % low
+# longest steps after each ramp. After the fast ramp, 10 us read the ratio
+# 0.26 % low and 1 us 0.09 % low against 0.1 us steps (SKY130 schematic, tt,
+# -40 C, 1.32 V); finding 6 of the design review keeps 1 us as the floor.
 SLOW_STEP = 10e-6
 FAST_STEP = 1e-6
 
