@@ -294,3 +294,38 @@ def test_real_run_on_the_sky130_schematic_at_tt(tmp_path):
     assert result["injector"] == pytest.approx(result["injector_ammeter"], abs=1e-9)
     assert set(result["headroom"]) == {"low", "mid", "high"}
     assert 0 < result["offset_total"] < 0.02
+
+
+def test_follower_sink_offset_reaches_through_the_floor_when_the_followers_cut_off():
+    """With the followers off, the sinks' error reaches the shifted gates through the floor's gm."""
+    from willow.study.netlist import Device
+    from willow.study.run import offset_contributions
+
+    def device(path, d, g, s, model="sky130_fd_pr__nfet_01v8", w=4.0, l=1.0):
+        nets = {"d": d, "g": g, "s": s, "b": "vss"}
+        return Device(path, model, w, l, nets, dict(nets))
+
+    pmos = "sky130_fd_pr__pfet_01v8_lvt"
+    devices = [
+        device("xcore.xpc.xm1", "xcore.fy", "y", "xcore.sc", pmos), device("xcore.xpc.xm2", "xcore.fx", "xf", "xcore.sc", pmos),
+        device("xcore.xps.xm1", "xcore.fy", "xcore.ys", "xcore.ss", pmos),
+        device("xcore.xps.xm2", "xcore.fx", "xcore.xs", "xcore.ss", pmos),
+        device("xcore.xls.xm1", "vdd", "y", "xcore.ys"), device("xcore.xls.xm2", "vdd", "xf", "xcore.xs"),
+        device("xcore.xls.xm3", "xcore.ys", "ib", "vss"), device("xcore.xls.xm4", "xcore.xs", "ib", "vss"),
+        device("xcore.xfl.xm1", "vdd", "fl", "xcore.ys"), device("xcore.xfl.xm2", "vdd", "fl", "xcore.xs"),
+        device("xcore.xsink.xm1", "xcore.fy", "bn", "vss"), device("xcore.xsink.xm2", "xcore.fx", "bn", "vss"),
+        device("xcore.xtop.xm1", "xcore.hz", "xcore.dx", "vdd", pmos),
+        device("xcore.xtop.xm2", "xcore.dx", "xcore.dx", "vdd", pmos),
+    ]
+    values = {item.path: {"id": 1e-6, "gm": 20e-6} for item in devices}
+    for path in ("xcore.xls.xm1", "xcore.xls.xm2"):
+        values[path] = {"id": 1e-15, "gm": 1e-14}
+    sigma = offset_contributions("sky130", devices, values, 40e-6)
+    # the sink's own error, carried by the floor: gm_sink / gm_floor = 1, times gm_shifted / Gm = 1/2
+    area = 4.0
+    from willow.study.run import mismatch_constants
+    a_vt, _ = mismatch_constants("sky130", "sky130_fd_pr__nfet_01v8")
+    side = a_vt / (area ** 0.5) * 0.5
+    assert sigma["follower sinks"] == pytest.approx(side * 2 ** 0.5, rel=0.05)
+    # a cut-off follower carries almost none of its own error to the pair
+    assert sigma["followers"] < 1e-6

@@ -172,6 +172,15 @@ def offset_contributions(kit, devices, values, gm_input):
     shifted = {"y": pick(devices, "xcore.xps", g="xcore.ys"), "xf": pick(devices, "xcore.xps", g="xcore.xs")}
     followers = {"y": pick(devices, "xcore.xls", g="y"), "xf": pick(devices, "xcore.xls", g="xf")}
     sink_side = {"xcore.ys": "y", "xcore.xs": "xf"}
+    gate_node = {"y": "xcore.ys", "xf": "xcore.xs"}
+
+    # every follower that drives a shifted gate, the floor followers included:
+    # where the followers cut off, the floor's gm carries the sinks' error
+    def driving_gm(name):
+        floor = [device for device in devices if device.path.startswith("xcore.xfl")
+                 and device.nets["s"] == gate_node[name] and device.nets["d"] == "vdd"]
+        return total(values, followers[name], "gm") + total(values, floor, "gm")
+
     contributions = {}
     for group, (sides, path) in offset_groups(devices).items():
         terms = []
@@ -185,10 +194,11 @@ def offset_contributions(kit, devices, values, gm_input):
             if path == "self":
                 reach = gm
             elif path == "follower":
-                reach = total(values, shifted[side[0].nets["g"]], "gm")
+                name = side[0].nets["g"]
+                reach = gm * total(values, shifted[name], "gm") / driving_gm(name)
             else:
                 name = sink_side[side[0].nets["d"]]
-                reach = gm * total(values, shifted[name], "gm") / total(values, followers[name], "gm")
+                reach = gm * total(values, shifted[name], "gm") / driving_gm(name)
             terms.append((sigma, reach))
         contributions[group] = measure.group_offset(terms, gm_input)
     return contributions
