@@ -40,3 +40,36 @@ def test_a_garbled_row_line_or_no_row_fails():
         parse_rows("row startup_slow, met on the schematic: nan? (at least 0.95) at tt temp=27 vdd=1.2; 1 value from 1 to 1\n")
     with pytest.raises(FaultError, match="no row"):
         parse_rows("startup tt temp=27 vdd=1.2: slow_iref_ratio=1\n")
+
+
+def write_runs(folder, rows_by_corner):
+    folder.mkdir(parents=True)
+    for corner in ("tt", "ss", "sf"):
+        (folder / f"sim_{corner}.txt").write_text(rows_by_corner.get(corner, ROW_MET))
+
+
+ROW_MET = "row vx_vy_peaking, met on the schematic: 0.37 dB (at most 1) at tt temp=27 vdd=1.32; 6 values from 0 to 0.37\n"
+ROW_MISSED = ("row vx_vy_peaking, missed on the schematic: 1.36 dB (at most 1) at tt temp=27 vdd=1.32; "
+              "6 values from 0 to 1.36, 1 outside\n")
+
+
+def test_report_names_the_rows_a_fault_newly_misses(tmp_path):
+    from willow.study.faults import report_rows
+    write_runs(tmp_path / "sky130" / "clean", {})
+    write_runs(tmp_path / "sky130" / "rc_shorted", {"tt": ROW_MISSED})
+    write_runs(tmp_path / "sky130" / "quiet", {})
+    broken = tmp_path / "sky130" / "narrow"
+    broken.mkdir()
+    (broken / "build_error.txt").write_text("sizing failed\nw = 50 nm is below the minimum\n")
+    text = report_rows(["sky130"], tmp_path)
+    assert "vx_vy_peaking: 1.36 at tt temp=27 vdd=1.32 (without the fault 0.37)" in text
+    assert "no row newly missed" in text
+    assert "not drawn: w = 50 nm is below the minimum" in text
+
+
+def test_report_refuses_a_run_without_output(tmp_path):
+    from willow.study.faults import report_rows
+    write_runs(tmp_path / "sky130" / "clean", {})
+    (tmp_path / "sky130" / "rc_shorted").mkdir()
+    with pytest.raises(FaultError, match="no output at tt"):
+        report_rows(["sky130"], tmp_path)
