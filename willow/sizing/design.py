@@ -152,17 +152,60 @@ def reference_resistance(kit, bias_p, bias_n, units, k, iref, vdd):
 # ------------------------------------------------------------------------------
 
 def size(kit, choices):
-    """Parameter-file contents (cells, reference, prediction) from the design choices."""
-    kit = get_kit(kit)
+    """Parameter-file contents (cells, reference, prediction, overlap) from the design choices."""
     try:
-        unit = choices["bias"]["unit_ua"] * 1e-6
-        ref_units = choices["bias"]["units_ref"]
-        k = choices["bias"]["k"]
-        currents = choices["currents"]
-        devices = choices["devices"]
-        passives = choices["passives"]
+        params = sized(get_kit(kit), choices)
     except KeyError as exc:
         raise DesignError(f"design choices lack {exc}") from exc
+    params["overlap"] = overlap(kit, params)
+    return params
+
+
+# the crossings of the sizing study: name, process, temperature, supply
+CROSSINGS = (("tt", "tt", 27, 1.2), ("ss", "ss", -40, 1.1), ("sf", "sf", -40, 1.1),
+             ("ff_1v1", "ff", 125, 1.1), ("ff_1v32", "ff", 125, 1.32),
+             ("fs_1v1", "fs", 125, 1.1), ("fs_1v32", "fs", 125, 1.32))
+
+
+def overlap(kit, params):
+    """Margin (V) of the two pairs' overlap, VDD - VGSf - VSGp - Vdsat,tail - Vdsat,sink, at each crossing.
+
+    Every device is taken at its design current; the reference's own spread
+    over the crossings is left to the sizing study's simulations. Where the
+    pair conducts its current at zero VSG, VSGp is taken as zero, so the
+    margin there is a least value.
+    """
+    cells = params["cells"]
+    unit = params["reference"]["iref_ua"] * 1e-6 / cells["ref_p"]["units"]
+    shifter, pair, tail, sink = cells["shifter"], cells["pair"], cells["tail"], cells["sink"]
+    margins = {}
+    for name, process, temp, vdd in CROSSINGS:
+        follower = sweep.bias(kit, "nmos", shifter["w"], shifter["l"], FINGERS * shifter["units"], process, temp,
+                              shifter["current_ua"] * 1e-6, SIZING_VDS)
+        try:
+            device = sweep.bias(kit, "pmos", pair["w"], pair["l"], FINGERS * pair["units"], process, temp,
+                                tail["units"] * unit / 2, SIZING_VDS)
+        except sweep.SweepError as exc:
+            # the fast, hot lvt PMOS carries the pair current below zero VSG
+            if "below the table" not in str(exc):
+                raise
+            device = {"vgs": 0.0}
+        source = sweep.bias(kit, "pmos", tail["w"], tail["l"], FINGERS * tail["units"], process, temp,
+                            tail["units"] * unit, SIZING_VDS)
+        drain = sweep.bias(kit, "nmos", sink["w"], sink["l"], FINGERS * sink["units"], process, temp,
+                           sink["units"] * unit, sweep.VDS[1])
+        margin = vdd - follower["vgs"] - device["vgs"] - source["vdsat"] - drain["vdsat"]
+        margins[name] = round(margin, 4)
+    return margins
+
+
+def sized(kit, choices):
+    unit = choices["bias"]["unit_ua"] * 1e-6
+    ref_units = choices["bias"]["units_ref"]
+    k = choices["bias"]["k"]
+    currents = choices["currents"]
+    devices = choices["devices"]
+    passives = choices["passives"]
     iref = unit * ref_units
     cells = {}
 
@@ -288,6 +331,8 @@ def params_text(kit, params):
     table("supply", params["supply"])
     table("reference", params["reference"])
     table("prediction", params["prediction"])
+    lines.append("# margin (V) of the pairs' overlap at each crossing, at design currents")
+    table("overlap", params["overlap"])
     for role, cell in params["cells"].items():
         table(f"cells.{role}", cell)
     return "\n".join(lines)
