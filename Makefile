@@ -3,16 +3,19 @@
 # Layouts, netlists, tests and sign-off of willow
 # ------------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 JOBS    ?= 2
 KITS    := sky130 sg13g2
 CONFIGS := primitives_sky130 primitives_sg13g2
-# the conveyor runs on its schematic until its layout exists; its benches take
-# longer than CI allows (doc/sizing_study.rst, section 6), so it has its own target
-CONVEYOR := ccii_sky130 ccii_sg13g2
+# CI judges the conveyor by the short form of each table; the full tables
+# (make full) take longer than CI allows and close every design change
+SHORT   := ccii_sky130_short ccii_sg13g2_short
+FULL    := ccii_sky130 ccii_sg13g2
 DEPS    := build/.deps
 
-.PHONY: all layouts schematics sizing benches checks signoff conveyor study test clean
+.PHONY: all layouts schematics sizing benches checks signoff configurations full full-run forms study \
+        test unit rules clean
 
 all: signoff
 
@@ -43,32 +46,66 @@ CHECKS  = $(PYTHON) -m willow.checks all $(foreach kit,$(KITS),--kit $(kit)) --b
 checks: layouts
 	$(CHECKS)
 
-# every configuration runs even after one fails, and each prints its wall time
+# every configuration runs even after one fails, and each prints its wall and
+# CPU time; the CPU time counts every ngspice that signoff ran, so half of it
+# bounds the time on 2 cores from below
 define SIGNOFF
-	@status=0; \
+	@mkdir -p build/times; exec 4>&2; status=0; TIMEFORMAT='%R %U %S'; \
 	for config in $(1); do \
-	    start=$$(date +%s); \
-	    signoff run signoff/$$config.toml || status=1; \
-	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	    { time signoff run signoff/$$config.toml 2>&4; } 2> build/times/$$config || status=1; \
+	    read wall user system < build/times/$$config; \
+	    echo "$$config: wall time $$wall s, CPU time $$(awk "BEGIN {print $$user + $$system}") s"; \
 	done; \
 	exit $$status
 endef
 
 signoff: layouts schematics
-	$(call SIGNOFF,$(CONFIGS))
+	@$(MAKE) --no-print-directory configurations
 
-conveyor: schematics
-	$(call SIGNOFF,$(CONVEYOR))
+# the two checks that tie the short forms to the last recorded full run
+forms: schematics
+	@status=0; \
+	$(PYTHON) -m willow.full digest || status=1; \
+	$(PYTHON) -m willow.full coverage || status=1; \
+	exit $$status
+
+# both full tables on what is built now, recorded in doc/full_runs under the
+# name FULL_RUN; the inputs are digested before each run and must not change during it
+FULL_RUN ?= full-$(shell date -u +%Y%m%d-%H%M)
+full: schematics
+	@status=0; \
+	for config in $(FULL); do \
+	    $(PYTHON) -m willow.full inputs signoff/$$config.toml --out build/full/$$config.inputs.json || exit 1; \
+	    $(MAKE) --no-print-directory full-run CONFIG=$$config | tee build/full/$$config.out; \
+	    [ "$${PIPESTATUS[0]}" = 0 ] || status=1; \
+	    read wall user system < build/times/$$config; \
+	    $(PYTHON) -m willow.full record signoff/$$config.toml --run $(FULL_RUN) \
+	        --inputs build/full/$$config.inputs.json --output build/full/$$config.out \
+	        --values build/signoff/$$config/spec/values.csv \
+	        --wall $$wall --cpu $$(awk "BEGIN {print $$user + $$system}") || status=1; \
+	done; \
+	exit $$status
+
+full-run:
+	$(call SIGNOFF,$(CONFIG))
 
 # the sizing study's runs and tables; name the run with RUN=...
 RUN ?= study
 study: schematics
 	$(PYTHON) -m willow.study $(foreach kit,$(KITS),--kit $(kit)) --run-name $(RUN) --out doc/sizing_study_tables.rst
 
+# every part runs even after one fails (make -k), and the run fails if any did
 test: layouts schematics
+	@$(MAKE) --no-print-directory -k unit rules configurations forms
+
+unit:
 	$(PYTHON) -m pytest -q
+
+rules:
 	$(CHECKS)
-	$(call SIGNOFF,$(CONFIGS))
+
+configurations:
+	$(call SIGNOFF,$(CONFIGS) $(SHORT))
 
 clean:
 	rm -rf build

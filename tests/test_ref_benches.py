@@ -23,6 +23,9 @@ KITS = ["sky130", "sg13g2"]
 CASES = ROOT / "tests" / "cases"
 PLANTED_OFFSET_MV = 2.5
 
+# Iz/Ix of the stand-ins, one above one and one below
+PLANTED_IZ_IX = {"sky130": 1.025, "sg13g2": 0.975}
+
 # in-run point compared with a separate run: the last supply step, after two resets
 SEPARATE = (1.32, -40)
 
@@ -268,6 +271,12 @@ def test_startup_transient_steps():
 def test_offset_deck_gives_the_planted_offset(kit, runs):
     output, _ = runs[kit, "offset"]
     assert value(output, "vos_mv") == pytest.approx(PLANTED_OFFSET_MV, abs=1e-3)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_offset_deck_gives_the_planted_iz_ix_error(kit, runs):
+    output, _ = runs[kit, "offset"]
+    assert value(output, "iz_ix_error_pct") == pytest.approx((PLANTED_IZ_IX[kit] - 1) * 100, abs=1e-4)
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 * Beta multiplier stand-in for ccii_top, SG13G2
 * ------------------------------------------------------------------------------
 * Rs is 3 x rppd, w 0.5 um, l 40 um, as in ref_standin_sg13g2.toml. The
-* conveyor is behavioural, with a planted offset of 2.5 mV from Y to X.
+* conveyor is behavioural, with a planted offset of 2.5 mV from Y to X and a
+* planted Iz/Ix of 0.975.
 
 .subckt bias_ref VDD VSS BP BN
 XM1 bn bn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -23,7 +24,7 @@ XMstart bp start VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 .subckt ccii VDD VSS Y X Z
 Ex inner VSS Y VSS 1
 Vos X inner DC 2.5m
-Fz VDD Z Vos 1
+Fz VDD Z Vos 0.975
 .ends ccii
 
 .subckt ccii_top VDD VSS Y X Z

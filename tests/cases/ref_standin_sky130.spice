@@ -3,7 +3,8 @@
 * Beta multiplier stand-in for ccii_top, SKY130
 * ------------------------------------------------------------------------------
 * Rs is 2 x res_xhigh_po_0p69, l 10 um, as in ref_standin_sky130.toml. The
-* conveyor is behavioural, with a planted offset of 2.5 mV from Y to X.
+* conveyor is behavioural, with a planted offset of 2.5 mV from Y to X and a
+* planted Iz/Ix of 1.025.
 
 .subckt bias_ref VDD VSS BP BN
 XM1 bn bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -22,7 +23,7 @@ XMstart bp start VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 .subckt ccii VDD VSS Y X Z
 Ex inner VSS Y VSS 1
 Vos X inner DC 2.5m
-Fz VDD Z Vos 1
+Fz VDD Z Vos 1.025
 .ends ccii
 
 .subckt ccii_top VDD VSS Y X Z
