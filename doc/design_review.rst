@@ -116,13 +116,75 @@ of the Willow conveyor architecture in the failing case column.
      - Clamp both shifted-pair gates at a floor when the followers cut off, for example with a second follower from a fixed bias. Turning off the tail alone leaves the short. Both pairs are checked against the folded-node window.
      - Floor followers from a bias one pair VSG below the cascode bias (the FL node of the reference), and the folded-node window table of the sizing study at Y = VSS + 0.15 V at every crossing. Row y_range_low on the schematic (section 5 of the study).
 
-3. Coverage so far
+3. Findings of the short-form and gain reviews
+==============================================
+
+The Design review of the architecture later gained reviews of the revised
+plan, of the short form and of the Z-gate filter. The table below covers the
+findings that concern the two forms of the conveyor tables and the Iz/Ix gain
+(17 to 23 and 28), with their numbers and severities as given there. Findings
+13 to 16 and 24 to 27 belong to the redesign and layout work and are not
+covered here. The runs named are the full run full-1224a of both conveyor
+tables and the short runs described in section 4 of the Willow conveyor
+sign-off forms report.
+
+.. list-table:: Findings on the two forms and the Iz/Ix gain
+   :header-rows: 1
+   :widths: 4 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The two full tables need far more than CI's 60 minutes on 2 cores, and the plan's fallback let CI run past the limit.
+     - serious
+     - CI runs a short form of each table on every landing, and the full table runs outside CI at the end of every design change and for a release (sections 5.1 and 5.6).
+     - ``make test`` runs both short configurations whole after the primitive configurations and prints the wall and CPU time of each. ``make full`` runs both full tables and records them in doc/full_runs with their times. The bench cuts of the plan are the next issue's work.
+   * - 18
+     - The first short corners missed the worst point of six binding rows, so a doubled Rx could pass CI and fail the full table.
+     - serious
+     - Each kit has its own short corners, and an own check fails when a full run's worst point or a point within 5 % of a limit lies outside the short form.
+     - ``python3 -m willow.full coverage`` in ``make test``, with tests/test_full.py (a worst point just outside the short form, unequal worst values in both orders, near points just inside and just past 5 %, ties, and missing and garbled values files). Its gaps in run full-1224a are listed under ``willow:short:coverage``.
+   * - 19
+     - Ten offset samples could not resolve the 12 mV row.
+     - serious
+     - The short offset row takes the full table's 40 samples and seeds at the two points where the full offset is largest.
+     - The short offset rows with 40 samples (section 4 of the sign-off forms report). The SKY130 short figure at fs_hot, -17.57 mV, equals the full figure of study-1224c at the same point. Run full-1224a sampled only tt, because the locked offset row names no corners, so it holds no figure at those points (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
+   * - 20
+     - The nulling-resistor fault had no catching point in CI.
+     - serious
+     - Both catching points are short corners, and the [[fault]] entries stand in both forms.
+     - The points are in the locked short forms (tt_high on SKY130, tt_hot on SG13G2). The [[fault]] entries need the layout and come with it (``ccii_sky130_short:spec``, ``ccii_sg13g2_short:spec``).
+   * - 21
+     - The short form's budget did not close, and CI did not show the 2-core time.
+     - serious
+     - The 100 kHz transient is judged at tt alone, the reference bench runs once per process and passive corner, the budget is 6 minutes before and 12 minutes after extraction, and CI prints wall and CPU time.
+     - The wall and CPU times that ``make test`` prints for every configuration, and the 2-core times of section 4 of the sign-off forms report.
+   * - 22
+     - A change outside the short form's points could move a row that only the full table sees.
+     - serious
+     - Every full run records a digest of its inputs, and CI fails on a different digest unless ``willow:full:stale`` is listed.
+     - ``python3 -m willow.full digest`` in ``make test``, with tests/test_full.py (a changed netlist, deck, limits file and imported module, a comment-only change that keeps the digest, missing inputs, a record that does not match its own digest, and inputs changed during a run).
+   * - 23
+     - The full offset row skipped the two crossed passive corners.
+     - minor
+     - The full offset row samples all seven corners.
+     - Not covered. The locked full rows offset and iz_ix_gain_mismatch name no corners, and a sampled row without them runs at the typical corner alone, so run full-1224a sampled tt only (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
+   * - 28
+     - The Iz/Ix gain has about 1.8 % sigma from X-to-Z mismatch, and no bench sampled it.
+     - serious
+     - A binding row iz_ix_gain_mismatch on the offset bench's 40 samples, and output devices sized for it.
+     - The offset bench prints iz_ix_error_pct from an AC current into X, read at the X pin. tests/test_offset_bench.py compares it with two DC operating points of the same mismatch sample (within 0.01 percentage points), and tests/test_ref_benches.py with planted gains of 1.025 and 0.975. The row is missed on both kits (``ccii_sky130:spec:iz_ix_gain_mismatch*``, ``ccii_sg13g2:spec:iz_ix_gain_mismatch*``); the output devices are resized in later issues.
+
+4. Coverage so far
 ==================
 
 The library holds all seven primitives on both kits, and the conveyor, its
-reference, its benches and its sizing study now exist on the schematic.
-Finding 8 is covered in CI. The other findings and both second-review cases
-are covered by the tests and study tables named above. Their rows are judged
-on the schematic only, because the conveyor has no layout yet, and the
-conveyor configurations do not run in CI (section 6 of the Willow conveyor
-sizing study gives the time they need).
+reference, its benches and its sizing study exist on the schematic. Finding 8
+is covered in CI. Since this issue CI also runs the short form of both
+conveyor tables and the two checks of findings 18 and 22, so the conveyor's
+rows are judged at every landing. The other findings and both second-review
+cases are covered by the tests and study tables named above. Every conveyor
+row is judged on the schematic only, because the conveyor has no layout yet.

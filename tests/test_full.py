@@ -13,7 +13,7 @@ import pytest
 
 from willow.full import FullError, covers, idle_rows, uncovered
 from willow.full import __main__ as full
-from willow.full import coverage, digest
+from willow.full import coverage, digest, summary
 
 from conftest import ROOT
 
@@ -471,3 +471,50 @@ def test_full_sampled_rows_cover_every_corner(kit, row):
     spec = next(spec for spec in rows if spec["name"] == row)
     sampled = spec.get("corners", ["tt"])
     assert sorted(sampled) == sorted(corners), f"{row} samples {sampled} of {sorted(corners)}"
+
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+SAMPLED = LIMITS + """
+[[spec]]
+name      = "offset"
+figure    = "offset.vos_mv"
+min       = -12
+max       = 12
+unit      = "mV"
+samples   = 40
+statistic = "3sigma"
+at        = {temp = [-40], vdd = [1.1]}
+"""
+
+
+def test_summary_reads_mean_and_sigma_back_from_the_bounds(tables):
+    (tables / "full.toml").write_text(SAMPLED)
+    # mean 1.5 mV and sigma 2 mV give the bounds -4.5 and 7.5 mV
+    rows = values_with({}) + [("offset", "tt temp=-40 vdd=1.1, 3sigma of 40 samples", 7.5),
+                              ("offset", "tt temp=-40 vdd=1.1, 3sigma of 40 samples", -4.5),
+                              ("offset", "ff temp=-40 vdd=1.1, 3sigma of 40 samples", -1.0),
+                              ("offset", "ff temp=-40 vdd=1.1, 3sigma of 40 samples", 1.0)]
+    values = write_values(tables / "values.csv", rows)
+    text = summary.sample_table("sky130", {"run": "r"}, tables / "full.toml", values)
+    assert "   * - offset\n     - tt -40 C 1.1 V\n     - 1.5\n     - 2\n" in text
+    assert "   * - offset\n     - ff res=low cap=low -40 C 1.1 V\n     - 0\n     - 0.333\n" in text
+
+
+def test_summary_refuses_a_sampled_point_without_two_bounds(tables):
+    (tables / "full.toml").write_text(SAMPLED)
+    rows = values_with({}) + [("offset", "tt temp=-40 vdd=1.1, 3sigma of 40 samples", 7.5)]
+    values = write_values(tables / "values.csv", rows)
+    with pytest.raises(FullError, match="not the two 3-sigma bounds"):
+        summary.sample_table("sky130", {"run": "r"}, tables / "full.toml", values)
+
+
+@pytest.mark.parametrize("order", [(6.0, 7.0), (7.0, 6.0)])
+def test_summary_names_the_worst_value_in_both_orders(tables, order):
+    values = write_values(tables / "values.csv", values_with({("bandwidth", INSIDE): order[0],
+                                                             ("bandwidth", OUTSIDE): order[1]}))
+    text = summary.row_table("sky130", {"run": "r"}, tables / "full.toml", values)
+    where = INSIDE if order[0] < order[1] else OUTSIDE
+    assert f"   * - bandwidth\n     - at least 5\n     - 6\n     - \n     - {where}\n     - 0 of 8\n" in text

@@ -84,10 +84,11 @@ def record_run(config, run_name, inputs_file, output, values, times, folder=RECO
     values = Path(values)
     if not values.is_file():
         raise FullError(f"no values file {values}")
-    record = {"config": str(config), "run": run_name, "started": before["started"], "commit": before["commit"],
+    path, values_copy = record_paths(config_name(config), folder)
+    record = {"generated": f"by python3 -m willow.full record (make full), with {values_copy.name} beside it",
+              "config": str(config), "run": run_name, "started": before["started"], "commit": before["commit"],
               "verdict": verdict_line(output), "times": times, "digest": before["digest"],
               "inputs": before["inputs"]}
-    path, values_copy = record_paths(config_name(config), folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(values, values_copy)
     path.write_text(json.dumps(record, indent=1) + "\n")

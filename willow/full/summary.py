@@ -4,6 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import math
+import tomllib
+from pathlib import Path
 
 from . import FullError
 from . import coverage
@@ -60,7 +62,7 @@ def gap_table(kit, record, gaps):
 
 
 def shared_table(kit, record, full_limits, values_path, short_limits, short_values, short_name):
-    """Full and short figures of every binding row at the points that both runs hold."""
+    """For every binding row, the points that the full and the short run both hold and their largest difference."""
     full_corners, rows = coverage.load_limits(full_limits)
     short_corners, short_rows = coverage.load_limits(short_limits)
     full = coverage.read_values(values_path, full_corners, rows)
@@ -70,20 +72,48 @@ def shared_table(kit, record, full_limits, values_path, short_limits, short_valu
         by_point = {}
         for value in full[name]:
             by_point.setdefault(value.point, []).append(value.value)
+        shared, difference = 0, 0.0
         for value in short.get(name, []):
             if value.point not in by_point:
                 continue
             matched = min(by_point[value.point], key=lambda figure: abs(figure - value.value))
-            scale = max(abs(matched), abs(value.value), 1e-30)
-            largest = max(largest, abs(matched - value.value) / scale)
-            lines.append([name, str(value.point), f"{matched:.6g}", f"{value.value:.6g}"])
-    if not lines:
+            shared += 1
+            difference = max(difference, abs(matched - value.value) / max(abs(matched), abs(value.value), 1e-30))
+        largest = max(largest, difference)
+        lines.append([name, str(shared), f"{difference:.2g}"])
+    if not any(int(line[1]) for line in lines):
         raise FullError(f"{kit}: the short run {short_name} and run {record['run']} share no point")
-    intro = (f"The table gives every binding row at the points that run {record['run']} and the short run "
-             f"{short_name} both hold. The largest relative difference is {largest:.2g}.\n\n")
-    return intro + list_table(f"{kit.upper()}: full and short figures at shared points",
-                              ["Row", "Point", f"Full ({record['run']})", f"Short ({short_name})"], lines,
-                              [16, 30, 12, 12])
+    intro = (f"The table gives, for each binding row, how many values of the short run {short_name} fall on "
+             f"points that run {record['run']} also holds, and the largest relative difference between the "
+             f"two there ({largest:.2g} over all rows).\n\n")
+    return intro + list_table(f"{kit.upper()}: short and full figures at shared points",
+                              ["Row", "Shared values", "Largest relative difference"], lines, [20, 10, 14])
+
+
+def sample_table(kit, record, full_limits, values_path):
+    """Mean and sigma at each point of every sampled row, read back from its two 3-sigma bounds."""
+    table = tomllib.loads(Path(full_limits).read_text())
+    sampled = [spec["name"] for spec in table.get("spec", [])
+               if spec.get("samples") and spec.get("statistic") == "3sigma" and not spec.get("stretch")]
+    corners, rows = coverage.load_limits(full_limits)
+    values = coverage.read_values(values_path, corners, rows)
+    lines = []
+    for name in sampled:
+        by_point = {}
+        for value in values[name]:
+            by_point.setdefault(value.point, []).append(value.value)
+        for point, bounds in sorted(by_point.items(), key=lambda item: str(item[0])):
+            if len(bounds) != 2:
+                raise FullError(f"{kit} {name} at {point}: {len(bounds)} values, not the two 3-sigma bounds")
+            low, high = sorted(bounds)
+            lines.append([name, str(point), f"{(low + high) / 2:.3g}", f"{(high - low) / 6:.3g}",
+                          rows[name].get("unit", "")])
+    if not lines:
+        return ""
+    return ("The table gives the mean and sigma of each sampled row at each point, read back from the "
+            "two bounds mean - 3 sigma and mean + 3 sigma that the run reports.\n\n"
+            + list_table(f"{kit.upper()}: sampled rows of run {record['run']}",
+                         ["Row", "Point", "Mean", "Sigma", "Unit"], lines, [18, 30, 10, 10, 6]))
 
 
 def kit_section(number, kit, record, full_limits, values_path, gaps, short=None):
@@ -94,7 +124,8 @@ def kit_section(number, kit, record, full_limits, values_path, gaps, short=None)
             f"{times.get('wall_s', math.nan):.0f} s of wall time and {times.get('cpu_s', math.nan):.0f} s of "
             f"CPU time. Its input digest is {record['digest'][:16]}.", "",
             "The table gives the worst value of each binding row over the run and where it occurred.", "", ""]
-    parts = ["\n".join(text), row_table(kit, record, full_limits, values_path)]
+    parts = ["\n".join(text), row_table(kit, record, full_limits, values_path),
+             sample_table(kit, record, full_limits, values_path)]
     parts.append("The short-form coverage check reads the same values.\n\n")
     parts.append(gap_table(kit, record, gaps))
     if short:

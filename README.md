@@ -118,7 +118,8 @@ corners load. Two own checks in `make test` read the record
 | coverage | a binding row's worst point in the recorded full run, or a point within 5 % of a limit, is not a point at which the short form runs that row, unless signoff/pending lists the gap under `willow:short:coverage` |
 
 Either check also fails when a pending row under its key stands for nothing
-that it finds. The 5 % is taken of the limit for a one-sided row and of the
+that it finds. The last full run, its comparison with the short form and the
+checks' findings on it are reported in doc/signoff_forms.rst. The 5 % is taken of the limit for a one-sided row and of the
 band between the limits for a two-sided row (iz_ix_gain, 0.97 to 1.03). Only
 the owner of the locked tables changes the short corners, so a gap stays
 listed until then.
