@@ -206,12 +206,13 @@ def test_short_row_corners_restrict_its_points(tables):
 
 
 def test_missing_values_file_fails(tables):
-    with pytest.raises(FullError, match="no values file"):
+    with pytest.raises(FullError, match="no sign-off values"):
         coverage.check_kit(tables / "full.toml", tables / "short.toml", tables / "none.csv")
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "columns None"),
+    ("", "is empty"),
+    ("row,where,value,unit,netlist\n", "has no values"),
     ("row,where,value\n", "columns"),
     ("row,where,value,unit,netlist\nbandwidth,tt temp=27 vdd=1.2,fast,MHz,schematic\n", "not a number"),
     ("row,where,value,unit,netlist\nbandwidth,tt temp=27 vdd=1.2,nan,MHz,schematic\n", "not finite"),

@@ -3,7 +3,6 @@
 # Short-form corners against the last full run's worst points
 # ------------------------------------------------------------------------------
 
-import csv
 import itertools
 import math
 import re
@@ -11,9 +10,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..study import tables
 from . import FullError
 
-VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+VALUES_COLUMNS = tables.VALUES_COLUMNS
 NEAR_FRACTION = 0.05
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<settings>(?: [A-Za-z_][A-Za-z0-9_]*=[^\s,]+)*)"
                    r"(?:, (?P<statistic>\S+) of (?P<samples>\d+) samples?)?$")
@@ -115,26 +115,10 @@ def parse_where(where, corners):
 
 def read_values(path, corners, rows):
     """Values of the binding rows in a sign-off spec/values.csv, judged netlist first."""
-    path = Path(path)
-    if not path.is_file():
-        raise FullError(f"no values file {path}")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != VALUES_COLUMNS:
-            raise FullError(f"{path}: columns {header}, not {VALUES_COLUMNS}")
-        entries = []
-        for number, words in enumerate(reader, start=2):
-            if len(words) != len(VALUES_COLUMNS):
-                raise FullError(f"{path} line {number}: {len(words)} fields, not {len(VALUES_COLUMNS)}")
-            entry = dict(zip(VALUES_COLUMNS, words))
-            try:
-                entry["value"] = float(entry["value"])
-            except ValueError:
-                raise FullError(f"{path} line {number}: value {entry['value']!r} is not a number") from None
-            if not math.isfinite(entry["value"]):
-                raise FullError(f"{path} line {number}: value is not finite")
-            entries.append(entry)
+    try:
+        entries = tables.read_values(path)
+    except tables.TableError as exc:
+        raise FullError(str(exc)) from None
 
     # the extracted figures, where a row has them, are the ones judged
     found = {}
