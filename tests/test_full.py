@@ -519,3 +519,20 @@ def test_summary_names_the_worst_value_in_both_orders(tables, order):
     text = summary.row_table("sky130", {"run": "r"}, tables / "full.toml", values)
     where = INSIDE if order[0] < order[1] else OUTSIDE
     assert f"   * - bandwidth\n     - at least 5\n     - 6\n     - \n     - {where}\n     - 0 of 8\n" in text
+
+
+@pytest.mark.parametrize("text, message", [("{", "not readable JSON"), ('{"run": "r"}', "has no digest")])
+def test_garbled_record_fails(project, text, message):
+    folder = project / "doc" / "full_runs"
+    folder.mkdir(parents=True)
+    (folder / "ccii_sky130.json").write_text(text)
+    with pytest.raises(FullError, match=message):
+        full.stale_items(["sky130"], folder, project)
+    with pytest.raises(FullError, match=message):
+        full.coverage_items(["sky130"], folder, project)
+
+
+def test_command_line_fails_on_a_garbled_record(tmp_path, capsys):
+    (tmp_path / "ccii_sky130.json").write_text("{")
+    assert full.main(["digest", "--kit", "sky130", "--records", str(tmp_path)]) == 1
+    assert "not readable JSON" in capsys.readouterr().err
