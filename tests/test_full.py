@@ -383,7 +383,8 @@ def test_missing_model_file_fails(project, tmp_path_factory):
 
 
 def test_comments_and_blank_lines_are_dropped():
-    assert digest.without_comments("* title\n\nR1 a b 1k ; note\n  * indented\nC1 a 0 1p\n") == "R1 a b 1k\nC1 a 0 1p\n"
+    text = "* title\n\nR1 a b 1k ; note\n  * indented\nC1 a 0 1p  \necho \"a ; b\"\n"
+    assert digest.without_comments(text) == "R1 a b 1k ; note\nC1 a 0 1p\necho \"a ; b\"\n"
 
 
 # ------------------------------------------------------------------------------

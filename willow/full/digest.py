@@ -6,7 +6,6 @@
 import ast
 import hashlib
 import os
-import re
 import shlex
 import tomllib
 from pathlib import Path
@@ -63,15 +62,13 @@ def load_config(path, root=ROOT):
 # ------------------------------------------------------------------------------
 
 def without_comments(text):
-    """SPICE text without comment lines, trailing comments and blank lines."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        line = re.split(r"\s[;$]\s", line, maxsplit=1)[0].rstrip()
-        if line:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
+    """SPICE text without comment lines and blank lines.
+
+    Inline comments stay, because a ';' or '$' inside an echo string would
+    otherwise cut a line whose change matters.
+    """
+    lines = [line.rstrip() for line in text.splitlines()]
+    return "\n".join(line for line in lines if line and not line.lstrip().startswith("*")) + "\n"
 
 
 def module_files(module, root=ROOT):
