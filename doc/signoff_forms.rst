@@ -87,10 +87,10 @@ it.
 Both full tables were run with ``make full FULL_RUN=full-1224a`` on
 2026-12-24 on the 8 cores of this machine. The record of each run is in
 doc/full_runs, with its values and the digest of its inputs taken before it
-started. The SG13G2 run began from a tree with uncommitted edits to the tests,
-the README and willow/full, none of which is an input. The digest check on the
-committed tree finds every input equal. The report below is generated from the
-records.
+started. The SG13G2 run began from a tree with uncommitted edits, none of
+which touched an input, so its record names its commit with +changes. The
+digest check on the committed tree finds every input of both runs equal. The
+report below is generated from the records.
 
 .. include:: full_runs/summary.rst
 
@@ -149,7 +149,70 @@ process corner with the same seeds. The table below gives both.
 The rows that the short form misses are the rows that the full table misses,
 and each is listed in signoff/pending under both configurations.
 
-5. Checks of the short form
+5. Run times
+============
+
+The times below were measured on 2026-12-24 on this 8-core machine. The
+2-core runs were pinned with taskset to two cores each, and four such runs
+went on at once on disjoint cores, so they shared the caches and memory of the
+machine. The CI runs are whole runs of .ci/run on a fresh clone with an empty
+HOME. The table gives the wall time of each part in seconds.
+
+.. list-table:: Run times (s)
+   :header-rows: 1
+
+   * - Run
+     - 8 cores
+     - 2 cores
+   * - unit tests (pytest, one process)
+     - 265
+     - 315
+   * - primitives_sky130
+     - 75
+     - 231
+   * - primitives_sg13g2
+     - 40
+     - 142
+   * - ccii_sky130_short
+     - 112
+     - 405
+   * - ccii_sg13g2_short
+     - 147
+     - 473
+   * - whole CI run
+     - 711
+     - 1668
+   * - offset bench alone, short form SKY130 (signoff sim)
+     -
+     - 58
+   * - offset bench alone, short form SG13G2 (signoff sim)
+     -
+     - 99
+   * - offset bench alone, full table SKY130 (signoff sim)
+     -
+     - 409
+   * - offset bench alone, full table SG13G2 (signoff sim)
+     -
+     - 670
+   * - full table SKY130 (signoff run)
+     - 578
+     - 1803
+   * - full table SG13G2 (signoff run)
+     - 572
+     - 2174
+
+The 8-core CI run was made at commit 81d9182 and the 2-core one at commit
+dc64065, which differ only in tests and in the digest's comment rule. The
+8-core full tables are run full-1224a. The 2-core full tables and offset
+benches ran on the inputs of run full-1224a, and their figures were not
+recorded. The offset counts include the 0.9 V stretch row offset_0v9, which
+samples tt, ss and ff. The whole CI run took 28 minutes on 2 cores, within
+the 60 minutes of the specification. The SKY130 and SG13G2 short forms took
+6.8 and 7.9 minutes on 2 cores, over the 6 minutes per short configuration
+that architecture section 5.6 budgets before extraction; the bench cuts of the
+next issue are planned to close this.
+
+6. Checks of the short form
 ===========================
 
 Both checks run in ``make test`` and read the records in doc/full_runs.

@@ -96,6 +96,10 @@ schematic.
 | signoff/ccii_KIT.toml | every binding row at 7 corners, 3 temperatures and 2 supplies, with 40 mismatch samples at every one of those points; about 2,200 runs per kit | `make full` |
 | signoff/ccii_KIT_short.toml | 14 single-point corners on SKY130 and 15 on SG13G2, and the full 40 offset samples at the two points where the full offset is largest; about 125 runs per kit | CI, in `make test` |
 
+The locked full rows offset and iz_ix_gain_mismatch name no corners yet, so
+signoff samples them at tt alone, and a listed test miss says so until the
+locked tables name all seven corners.
+
 The full table is not run in CI. Its runs are mostly offset samples, and each
 costs its simulation and about a second of signoff's own preparation, so the
 two full tables cannot end within CI's 60 minutes on a 2-core machine. It is
