@@ -5,6 +5,7 @@
 
 import fnmatch
 import re
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,6 +16,17 @@ KITS = ("sky130", "sg13g2")
 
 class FullError(ValueError):
     pass
+
+
+def read_toml(path, kind):
+    """A TOML file's tables; a missing or unreadable file is an error that names its kind."""
+    path = Path(path)
+    if not path.is_file():
+        raise FullError(f"no {kind} {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise FullError(f"{path} is not readable TOML: {exc}") from None
 
 
 def full_config(kit):

@@ -6,12 +6,11 @@
 import itertools
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..study import tables
-from . import FullError
+from . import FullError, read_toml
 
 VALUES_COLUMNS = tables.VALUES_COLUMNS
 NEAR_FRACTION = 0.05
@@ -46,12 +45,7 @@ class Value:
 
 def load_limits(path):
     path = Path(path)
-    if not path.is_file():
-        raise FullError(f"no limits file {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as exc:
-        raise FullError(f"{path} is not readable TOML: {exc}") from None
+    table = read_toml(path, "limits file")
     corners = {}
     for entry in table.get("corner", []):
         try:

@@ -7,12 +7,11 @@ import ast
 import hashlib
 import os
 import shlex
-import tomllib
 from pathlib import Path
 
 from ..corners import Corner, CornerError, check_corner, model_lines, start_file
 from ..kits import PDK_ROOT, get_kit
-from . import ROOT, FullError
+from . import ROOT, FullError, read_toml
 
 KIT_NAMES = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 
@@ -31,13 +30,7 @@ def load_config(path, root=ROOT):
     merged = {"files": [], "corner": [], "spec": [], "bench": [], "library": {}, "spice": {}}
 
     def read(relative):
-        path = root / relative
-        if not path.is_file():
-            raise FullError(f"no configuration file {relative}")
-        try:
-            table = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as exc:
-            raise FullError(f"{relative} is not readable TOML: {exc}") from None
+        table = read_toml(root / relative, "configuration file")
         merged["files"].append(str(relative))
         includes = table.pop("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
