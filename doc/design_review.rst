@@ -151,7 +151,7 @@ sign-off forms report.
      - Ten offset samples could not resolve the 12 mV row.
      - serious
      - The short offset row takes the full table's 40 samples and seeds at the two points where the full offset is largest.
-     - The short offset rows with 40 samples (section 4 of the sign-off forms report). The SKY130 short figure at fs_hot, -17.57 mV, equals the full figure of study-1224c at the same point. Run full-1224a sampled only tt, because the locked offset row names no corners, so it holds no figure at those points (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
+     - The short offset rows with 40 samples (section 4 of the sign-off forms report). The SKY130 short figure at fs_hot, -17.57 mV, agrees with the -17.6 mV that study-1224c printed at the same point with the same seeds. Run full-1224a sampled only tt, because the locked offset row names no corners, so it holds no figure at those points (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
    * - 20
      - The nulling-resistor fault had no catching point in CI.
      - serious

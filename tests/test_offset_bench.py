@@ -16,7 +16,7 @@ from willow.simulate import read_value, run_ngspice
 KITS = ["sky130", "sg13g2"]
 SEED = 3
 
-# the two methods agree to a few parts per million of gain in a trial run, so a
+# the two methods agreed to 1e-4 percentage points (about 1 ppm of gain) in a trial run, so a
 # factor of two or a sign error on the bench's figure is far outside this
 TOLERANCE_PCT = 0.01
 

@@ -134,7 +134,7 @@ def margin(spec, value):
     """Distance inside the nearer limit, negative past it, as a fraction of the tolerance.
 
     A one-sided limit is its own scale; a two-sided row is scaled by its band, so
-    that a gain row of 0.97 to 1.03 counts 0.003 as 5 %, not 0.05.
+    that a gain row of 0.97 to 1.03 counts 0.003 as 5 %, not about 0.05.
     """
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
