@@ -205,6 +205,17 @@ def test_short_row_corners_restrict_its_points(tables):
     assert [(row, why) for row, _, _, why in found] == [("gain", "worst point")]
 
 
+def test_sampled_row_without_corners_runs_at_tt_alone(tables):
+    # signoff samples such a row at the typical corner only (signoff help spec)
+    corners, _ = coverage.load_limits(tables / "full.toml")
+    sampled = {"name": "offset", "samples": 40}
+    assert {point.process for point in coverage.row_points(corners, sampled)} == {"tt"}
+    named = dict(sampled, corners=["tt", "ff"])
+    assert {point.process for point in coverage.row_points(corners, named)} == {"tt", "ff"}
+    assert {point.process for point in coverage.row_points(corners, {"name": "gain"})} == \
+        {corner.process for corner in corners.values()}
+
+
 def test_missing_values_file_fails(tables):
     with pytest.raises(FullError, match="no sign-off values"):
         coverage.check_kit(tables / "full.toml", tables / "short.toml", tables / "none.csv")
@@ -256,7 +267,7 @@ def test_locked_short_forms_read_with_the_full_tables():
         full_corners, full_rows = coverage.load_limits(ROOT / "signoff" / f"ccii_{kit}.limits.toml")
         short_corners, short_rows = coverage.load_limits(ROOT / "signoff" / f"ccii_{kit}_short.limits.toml")
         assert set(short_rows) == set(full_rows)
-        assert len(short_corners) == {"sky130": 14, "sg13g2": 15}[kit]
+        assert len(short_corners) == {"sky130": 17, "sg13g2": 16}[kit]
         for spec in full_rows.values():
             assert coverage.row_points(full_corners, spec)
 

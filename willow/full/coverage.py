@@ -65,8 +65,9 @@ def load_limits(path):
 
 
 def row_points(corners, spec):
-    """Every point at which a row of a limits file runs."""
-    names = spec.get("corners") or list(corners)
+    """Every point at which a row of a limits file runs. A sampled row that names no corners
+    runs at the typical corner alone (signoff help spec)."""
+    names = spec.get("corners") or (["tt"] if spec.get("samples") else list(corners))
     unknown = [name for name in names if name not in corners]
     if unknown:
         raise FullError(f"row {spec['name']} names unknown corners {', '.join(unknown)}")
