@@ -33,6 +33,15 @@ SEPARATE = (1.32, -40)
 COLD = -40
 
 
+def without_conveyor_nodesets(text):
+    """The offset deck without its nodesets on the conveyor's nets, which the
+    stand-in lacks; ngspice warned of the missing nodes and then rejected the
+    card as a syntax error."""
+    text, count = re.subn(r"(?m)^\.nodeset v\(xdut\..*\n(?:\+ .*\n)*", "", text)
+    assert count == 1
+    return text
+
+
 def standin_params(kit):
     return tomllib.loads((CASES / f"ref_standin_{kit}.toml").read_text())
 
@@ -127,7 +136,7 @@ def runs(tmp_path_factory):
         jobs[kit, "startup_cold"] = (kit, traced_startup(kit, params), standin, {"temp": COLD})
         jobs[kit, "dead"] = (kit, startup.deck(kit, params),
                              patched_standin(kit, root / kit / "patched"), {})
-        jobs[kit, "offset"] = (kit, offset.deck(kit, params), standin, {})
+        jobs[kit, "offset"] = (kit, without_conveyor_nodesets(offset.deck(kit, params)), standin, {})
 
     # SG13G2 stand-in: 2.12 uA at tt, 27 C, 1.2 V, so half of 4.2 uA is just under it
     params = standin_params("sg13g2")

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 from ..kits import get_kit
+from .operating_point import nodeset_lines
 
 
 def deck(kit, params):
@@ -27,7 +28,16 @@ def deck(kit, params):
         "",
         "* The DC solver reached a non-physical point, HZ above VDD with X at VSS,",
         "* in one of 1560 SKY130 mismatch samples; a nodeset on X guides it.",
+        "* In a few SKY130 samples a plain or gmin-stepped Newton search put far",
+        "* more than the supply across a high-ohmic resistor, whose model then",
+        "* overflows (an ngspice error), or settled with Iz/Ix near zero (runs",
+        "* full-1224b to full-1224e). The search therefore starts from the typical",
+        "* operating point of every conveyor net (willow.decks.operating_point)",
+        "* and steps the sources up from zero, so no iterate strays far from a",
+        "* circuit that the supplies can bias.",
         ".nodeset v(x)={vdd/2}",
+        *nodeset_lines(kit.name),
+        ".option noopiter gminsteps=0",
         "",
         ".control",
         "op",
