@@ -122,9 +122,9 @@ of the Willow conveyor architecture in the failing case column.
 The Design review of the architecture later gained reviews of the revised
 plan, of the short form and of the Z-gate filter. The table below covers the
 findings that concern the two forms of the conveyor tables and the Iz/Ix gain
-(17 to 23 and 28), with their numbers and severities as given there. Findings
-13 to 16 and 24 to 27 belong to the redesign and layout work and are not
-covered here. The runs named are the full run full-1224a of both conveyor
+(17 to 23, 28 and 29), with their numbers and severities as given there.
+Findings 13 to 16 and 24 to 27 belong to the redesign and layout work and are
+not covered here. The runs named are the full run full-1224f of both conveyor
 tables and the short runs described in section 4 of the Willow conveyor
 sign-off forms report.
 
@@ -146,12 +146,12 @@ sign-off forms report.
      - The first short corners missed the worst point of six binding rows, so a doubled Rx could pass CI and fail the full table.
      - serious
      - Each kit has its own short corners, and an own check fails when a full run's worst point or a point within 5 % of a limit lies outside the short form.
-     - ``python3 -m willow.full coverage`` in ``make test``, with tests/test_full.py (a worst point just outside the short form, unequal worst values in both orders, near points just inside and just past 5 %, ties, and missing and garbled values files). Its gaps in run full-1224a are listed under ``willow:short:coverage``.
+     - ``python3 -m willow.full coverage`` in ``make test``, with tests/test_full.py (a worst point just outside the short form, unequal worst values in both orders, near points just inside and just past 5 %, ties, and missing and garbled values files). Its gaps in run full-1224f, all on the sampled rows, are listed under ``willow:short:coverage``.
    * - 19
      - Ten offset samples could not resolve the 12 mV row.
      - serious
      - The short offset row takes the full table's 40 samples and seeds at the two points where the full offset is largest.
-     - The short offset rows with 40 samples (section 4 of the sign-off forms report). The SKY130 short figure at fs_hot, -17.57 mV, agrees with the -17.6 mV that study-1224c printed at the same point with the same seeds. Run full-1224a sampled only tt, because the locked offset row names no corners, so it holds no figure at those points (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
+     - The short offset rows with 40 samples (section 4 of the sign-off forms report). Run full-1224f samples the offset at every corner, and its worst SKY130 point, fs, 125 C, 1.32 V (-17.58 mV), is the short point fs_hot. The worst SG13G2 point, ff_highrc, 125 C, 1.32 V (-11.46 mV), is met but is no short point, and neither are three SKY130 points within 5 % of the limit (``willow:short:coverage:KIT:offset``).
    * - 20
      - The nulling-resistor fault had no catching point in CI.
      - serious
@@ -171,12 +171,17 @@ sign-off forms report.
      - The full offset row skipped the two crossed passive corners.
      - minor
      - The full offset row samples all seven corners.
-     - Not covered. The locked full rows offset and iz_ix_gain_mismatch name no corners, and a sampled row without them runs at the typical corner alone, so run full-1224a sampled tt only (``willow:miss:test_full.test_full_sampled_rows_cover_every_corner[*]``).
+     - The locked full rows offset and iz_ix_gain_mismatch name all seven corners (finding 29), and run full-1224f holds both at 42 points per kit with 40 samples at each. On SG13G2 both rows have their worst point at the crossed corner ff_highrc (offset -11.46 mV at 125 C, 1.32 V, Iz/Ix error 6.95 % at -40 C, 1.1 V), where no earlier full run had sampled.
    * - 28
      - The Iz/Ix gain has about 1.8 % sigma from X-to-Z mismatch, and no bench sampled it.
      - serious
      - A binding row iz_ix_gain_mismatch on the offset bench's 40 samples, and output devices sized for it.
      - The offset bench prints iz_ix_error_pct from an AC current into X, read at the X pin. tests/test_offset_bench.py compares it with two DC operating points of the same mismatch sample (within 0.01 percentage points), and tests/test_ref_benches.py with planted gains of 1.025 and 0.975. The row is missed on both kits (``ccii_sky130:spec:iz_ix_gain_mismatch*``, ``ccii_sg13g2:spec:iz_ix_gain_mismatch*``); the output devices are resized in later issues.
+   * - 29
+     - The full table sampled offset and Iz/Ix gain at tt alone.
+     - serious
+     - The locked full rows offset and iz_ix_gain_mismatch name all seven corners.
+     - tests/test_full.py (test_full_sampled_rows_cover_every_corner states the seven corners of both rows, and test_sampled_row_without_corners_runs_at_tt_alone the rule that a sampled row without corners runs at tt). Run full-1224f holds 1,680 samples of each row per kit, 40 at each of 42 points, with no run lost. Making every sample run needed a new operating point search in the offset bench (section 3 of the sign-off forms report), tested by tests/test_offset_bench.py on the six SKY130 samples that earlier runs lost or settled wrongly.
 
 4. Coverage so far
 ==================
@@ -185,6 +190,7 @@ The library holds all seven primitives on both kits, and the conveyor, its
 reference, its benches and its sizing study exist on the schematic. Finding 8
 is covered in CI. Since this issue CI also runs the short form of both
 conveyor tables and the two checks of findings 18 and 22, so the conveyor's
-rows are judged at every landing. The other findings and both second-review
+rows are judged at every landing. Since run full-1224f the full table holds
+both sampled rows at every corner. The other findings and both second-review
 cases are covered by the tests and study tables named above. Every conveyor
 row is judged on the schematic only, because the conveyor has no layout yet.

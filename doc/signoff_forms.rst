@@ -4,13 +4,15 @@ Willow conveyor sign-off forms
 
 Each conveyor table has two forms with the same rows and limits. The full
 table holds every binding row at seven corners, three temperatures and two
-supplies. The short form, which CI runs on every landing, holds 14 single-point
-corners on SKY130 and 15 on SG13G2, taken from each row's worst point in run
-study-1224c, the points near a limit and the points where the nulling-resistor
-fault was caught. Both forms include one file of cells and benches per kit, so
-every bench is written once, and until the conveyor layout exists both judge
-the schematic. Two own checks tie the short form to the last recorded full
-run.
+supplies. The short form, which CI runs on every landing, holds 17 single-point
+corners on SKY130 and 16 on SG13G2, taken from each row's worst point in run
+study-1224c, the points near a limit, the points where the nulling-resistor
+fault was caught and the worst points of run full-1224a that those missed.
+Every row of the short form names its corners, so a corner added for one
+row's worst point runs that row alone. Both forms include one file of cells
+and benches per kit, so every bench is written once, and until the conveyor
+layout exists both judge the schematic. Two own checks tie the short form to
+the last recorded full run.
 
 1. Configurations
 =================
@@ -28,22 +30,15 @@ The four conveyor configurations are listed below.
      - every binding row at 42 points; the sampled rows with 40 samples at each point they run
      - ``make full``
    * - signoff/ccii_sky130_short.toml, ccii_sg13g2_short.toml
-     - every binding row at its short corners; offset and iz_ix_gain_mismatch with 40 samples at the two points where the full offset is largest
+     - every binding row at its short corners; offset and iz_ix_gain_mismatch with 40 samples at two points where the study's offset is largest
      - CI (``make test``)
 
-The full table is not run in CI. With 40 samples at every point it has about
-2,200 runs per kit, and each run costs its simulation and about a second of
-signoff's own preparation, so the two full tables cannot end within CI's 60
-minutes on a 2-core machine. It runs with ``make full`` at the end of every
-design change, and a release needs both forms to end SIGNOFF PASS.
-
-Note that the locked full rows offset and iz_ix_gain_mismatch name no
-corners, and a sampled row without them runs at the typical corner only. Run
-full-1224a therefore sampled tt alone, at its six temperatures and supplies,
-and held 240 offset runs per kit rather than 1,680. The test
-test_full_sampled_rows_cover_every_corner states the seven corners that the
-rows' descriptions give, and fails on both kits as a listed miss until the
-locked tables name them.
+The full table is not run in CI. With 40 samples at each of the 42 points of
+offset and iz_ix_gain_mismatch it has 2,200 runs per kit (2,040 of them in the
+offset bench, with the 0.9 V stretch row), so the two full tables cannot end
+within CI's 60 minutes on a 2-core machine. It runs with ``make full`` at the
+end of every design change, and a release needs both forms to end SIGNOFF
+PASS.
 
 2. Iz/Ix error of the offset bench
 ==================================
@@ -75,22 +70,61 @@ on 2026-12-24, which holds them to 0.01 percentage points.
      - -0.236920
 
 A review run had measured the gain error over 20 samples at tt, 27 C, 1.2 V
-with a sigma of 2.37 % on SKY130 and 1.67 % on SG13G2. Run full-1224a gives
-2.14 % and 2.10 % on SKY130 at 27 C, 1.1 V and 1.32 V, and 1.58 % and 1.54 %
-on SG13G2 (section 3), within the spread that 20 samples leave. The row is
-missed on both kits, because the X and Z output devices are not yet sized for
-it.
+with a sigma of 2.37 % on SKY130 and 1.67 % on SG13G2. Run full-1224f gives
+2.14 % and 2.10 % on SKY130 at tt, 27 C, 1.1 V and 1.32 V, and 1.58 % and
+1.54 % on SG13G2 (section 3), within the spread that 20 samples leave. Over
+all 42 points the sigma is 1.55 to 2.66 % on SKY130 and 1.00 to 2.20 % on
+SG13G2, largest at -40 C, and the mean stays within 0.4 %. The row is missed
+at every point on both kits, because the X and Z output devices are not yet
+sized for it.
 
-3. Full run full-1224a
+3. Full run full-1224f
 ======================
 
-Both full tables were run with ``make full FULL_RUN=full-1224a`` on
-2026-12-24 on the 8 cores of this machine. The record of each run is in
-doc/full_runs, with its values and the digest of its inputs taken before it
-started. The SG13G2 run began from a tree with uncommitted edits, none of
-which touched an input, so its record names its commit with +changes. The
-digest check on the committed tree finds every input of both runs equal. The
-report below is generated from the records.
+Both full tables were run with ``make full FULL_RUN=full-1224f`` on
+2026-12-24 on the 8 cores of this machine, after the lock had named all seven
+corners in the sampled rows. The record of each run is in doc/full_runs, with
+its values and the digest of its inputs taken before it started. Both runs
+began from a tree with uncommitted edits, so their records name the commit
+with +changes, and the digest check on the committed tree finds every input
+of both runs equal. The report below is generated from the records.
+
+The table gives the time of each full table and the offset bench's share of
+it. The share is that bench's part of the summed ngspice time of all runs of
+the table, read from the times at which each run's deck and log were written.
+
+.. list-table:: Full run full-1224f on 8 cores
+   :header-rows: 1
+
+   * - Configuration
+     - Runs
+     - Wall time (s)
+     - CPU time (s)
+     - Offset bench share
+   * - ccii_sky130
+     - 2,200
+     - 806
+     - 6,324
+     - 50 %
+   * - ccii_sg13g2
+     - 2,200
+     - 961
+     - 7,564
+     - 58 %
+
+Run full-1224a, which sampled tt alone, took 578 s and 572 s. Every value of
+run full-1224f at a point that run full-1224a also holds is the same to 0.1 %
+or 0.001 in the row's unit. Runs full-1224b to full-1224e were not recorded
+(section 7). One stretch point gave no value: on SG13G2 the startup bench at
+tt, -40 C, 0.9 V stopped with a timestep too small, so the stretch rows
+startup_slow_0v9 and startup_fast_0v9 are not measured there, as in run
+full-1224a. The startup bench was not changed in this run.
+
+The sampled rows now hold 1,680 samples per row and kit. SKY130 misses the
+offset at 8 of 42 points, all at 125 C but fs, 27 C, 1.1 V, and worst at
+fs, 125 C, 1.32 V (-17.58 mV, a mean of -6.15 mV and a sigma of 3.81 mV).
+SG13G2 meets it at every point, with its worst at ff_highrc, 125 C, 1.32 V
+(-11.46 mV). Both kits miss iz_ix_gain_mismatch at every point (section 2).
 
 .. include:: full_runs/summary.rst
 
@@ -98,53 +132,58 @@ report below is generated from the records.
 =============
 
 Both short configurations were run once with ``signoff run -j 2`` on
-2026-12-24 (run short-1224a), on the same inputs as run full-1224a, while that
-run used the other six cores. The table gives their times and verdicts.
+2026-12-24 (run short-1224b), on the inputs of run full-1224f, each pinned
+with taskset to two cores while the unit tests used four others. The table
+gives their times and verdicts.
 
-.. list-table:: Short run short-1224a
+.. list-table:: Short run short-1224b
    :header-rows: 1
 
    * - Configuration
+     - Corners
      - Wall time (s)
      - CPU time (s)
      - Verdict
    * - ccii_sky130_short
-     - 423
-     - 831
+     - 17
+     - 427
+     - 847
      - SIGNOFF OPEN
    * - ccii_sg13g2_short
-     - 587
-     - 955
+     - 16
+     - 498
+     - 989
      - SIGNOFF OPEN
 
 Every figure of the short run at a point that the full run also holds equals
-the full figure (section 3). The short offset rows have no such point in run
-full-1224a, so they were compared with run study-1224c, which sampled every
-process corner with the same seeds. The table below gives both.
+the full figure (section 3), and since run full-1224f this includes the short
+offset points. The corners that the locked tables added for one row each gave
+the figures below, which are the worst values of run full-1224a at the same
+points.
 
-.. list-table:: Short offset against study-1224c at the same points
+.. list-table:: Corners added for one row
    :header-rows: 1
 
    * - Kit
-     - Point
-     - short-1224a (mV)
-     - study-1224c (mV)
+     - Corner
+     - Row
+     - short-1224b
    * - SKY130
-     - fs, 125 C, 1.32 V (fs_hot)
-     - -17.57
-     - -17.6
+     - ss_lowrc, -40 C, 1.1 V (ss_lowrc_cold_low)
+     - iz_ix_gain
+     - 0.99927
    * - SKY130
-     - fs, 125 C, 1.1 V (fs_hot_low)
-     - -17.11
-     - -17.1
+     - ff_highrc, 125 C, 1.1 V (ff_highrc_hot_low)
+     - startup_slow
+     - 0.999996
+   * - SKY130
+     - ff_highrc, -40 C, 1.32 V (ff_highrc_cold)
+     - startup_fast
+     - 1.00125
    * - SG13G2
-     - ff, 125 C, 1.32 V (ff_hot)
-     - -11.12
-     - -11.1
-   * - SG13G2
-     - fs, 125 C, 1.32 V (fs_hot)
-     - -10.47
-     - -10.5
+     - ff_highrc, -40 C, 1.32 V (ff_highrc_cold)
+     - iz_ix_gain
+     - 1.00057
 
 The rows that the short form misses are the rows that the full table misses,
 and each is listed in signoff/pending under both configurations.
@@ -153,64 +192,37 @@ and each is listed in signoff/pending under both configurations.
 ============
 
 The times below were measured on 2026-12-24 on this 8-core machine. The
-2-core runs were pinned with taskset to two cores each, and four such runs
-went on at once on disjoint cores, so they shared the caches and memory of the
-machine. The CI runs are whole runs of .ci/run on a fresh clone with an empty
-HOME. The table gives the wall time of each part in seconds.
+2-core runs were pinned with taskset to two cores each, and other runs went
+on at once on the other cores, so they shared the caches and memory of the
+machine. The table gives the wall time of each run in seconds.
 
 .. list-table:: Run times (s)
    :header-rows: 1
 
    * - Run
-     - 8 cores
-     - 2 cores
-   * - unit tests (pytest, one process)
-     - 265
-     - 315
-   * - primitives_sky130
-     - 75
-     - 231
-   * - primitives_sg13g2
-     - 40
-     - 142
+     - Cores
+     - Wall time (s)
+     - Source
    * - ccii_sky130_short
-     - 112
-     - 405
+     - 2
+     - 427
+     - short run short-1224b
    * - ccii_sg13g2_short
-     - 147
-     - 473
-   * - whole CI run
-     - 711
-     - 1668
-   * - offset bench alone, short form SKY130 (signoff sim)
-     -
-     - 58
-   * - offset bench alone, short form SG13G2 (signoff sim)
-     -
-     - 99
-   * - offset bench alone, full table SKY130 (signoff sim)
-     -
-     - 409
-   * - offset bench alone, full table SG13G2 (signoff sim)
-     -
-     - 670
-   * - full table SKY130 (signoff run)
-     - 578
-     - 1803
-   * - full table SG13G2 (signoff run)
-     - 572
-     - 2174
+     - 2
+     - 498
+     - short run short-1224b
+   * - full table SKY130
+     - 8
+     - 806
+     - full run full-1224f
+   * - full table SG13G2
+     - 8
+     - 961
+     - full run full-1224f
 
-The 8-core CI run was made at commit 81d9182 and the 2-core one at commit
-dc64065, which differ only in tests and in the digest's comment rule. The
-8-core full tables are run full-1224a. The 2-core full tables and offset
-benches ran on the inputs of run full-1224a, and their figures were not
-recorded. The offset counts include the 0.9 V stretch row offset_0v9, which
-samples tt, ss and ff. The whole CI run took 28 minutes on 2 cores, within
-the 60 minutes of the specification. The SKY130 and SG13G2 short forms took
-6.8 and 7.9 minutes on 2 cores, over the 6 minutes per short configuration
-that architecture section 5.6 budgets before extraction; the bench cuts of the
-next issue are planned to close this.
+The SKY130 and SG13G2 short forms took 7.1 and 8.3 minutes on 2 cores, over
+the 6 minutes per short configuration that architecture section 5.6 budgets
+before extraction. The bench cuts of the next issue are planned to close this.
 
 6. Checks of the short form
 ===========================
@@ -234,8 +246,68 @@ Both checks run in ``make test`` and read the records in doc/full_runs.
 Either check also fails when a pending row under its key stands for nothing
 that it finds, and when a record, a values file or an input cannot be read.
 Where several points share a row's worst value, one of them in the short form
-is enough. On the records of run full-1224a the digest check finds nothing
-stale, and the coverage check finds the eight gaps that signoff/pending lists:
-the worst points of iz_ix_gain, startup_slow and startup_fast on SKY130 and of
-iz_ix_gain on SG13G2, each far inside its limits, and the worst points of the
-sampled rows, which run full-1224a has at tt alone.
+is enough. On the records of run full-1224f the digest check finds nothing
+stale, and the coverage check finds gaps only on the sampled rows, which
+signoff/pending lists under ``willow:short:coverage``. On SKY130 the offset
+worst point is the short point fs_hot, but three points within 5 % of the
+limit are outside the form, and the Iz/Ix worst point (ss, -40 C, 1.1 V) is
+too. On SG13G2 the worst points of both rows are at ff_highrc, which the short
+offset points (ff_hot, fs_hot) lack, and twelve Iz/Ix points at 125 C lie
+within 5 % of the limit. Only the owner of the locked tables moves the short
+offset points.
+
+7. Operating point of the offset bench
+======================================
+
+Each offset sample begins with a DC solution of the conveyor, and runs
+full-1224b to full-1224e showed that the solution search decides whether a
+sample runs at all. Signoff voids a run on any ngspice error, even where
+ngspice recovered from it. The SKY130 high-ohmic resistor model computes its
+voltage coefficient from the square of the voltage across the body, and a
+Newton iterate with far more than the supply across one of them overflows
+that term. The table gives each form of the search that was run, with what
+it lost.
+
+.. list-table:: Operating point searches of the SKY130 offset bench
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Run
+     - Search
+     - Lost samples
+   * - full-1224b
+     - nodeset on X, plain Newton, then gmin stepping
+     - sf, -40 C, 1.1 V, seed 19: overflow in the reference's resistor, run voided
+   * - full-1224c
+     - as full-1224b, with nodesets on the reference's gates
+     - ss_lowrc, -40 C, 1.32 V, seed 39 and ss, 27 C, 0.9 V, seed 14: the same overflow (run stopped)
+   * - full-1224d
+     - nodeset on X, gmin stepping from the start
+     - tt and ss, 27 C, 1.32 V, seeds 33 and 38: no error, but settled with Iz/Ix near zero and an offset of 111 mV and -654 mV
+   * - full-1224e
+     - nodesets on every conveyor net from the typical operating point, plain Newton, then gmin stepping
+     - ss_lowrc, -40 C, 1.32 V, seed 28: overflow in the nulling resistor during gmin stepping (run stopped)
+   * - full-1224f
+     - nodesets on every conveyor net, source stepping from the start
+     - none on either kit
+
+The committed deck uses the last search. ``python3 -m
+willow.decks.operating_point`` runs the conveyor at tt, 27 C, 1.2 V without
+mismatch and writes the voltage of every net of the conveyor and its
+reference into willow/decks/operating_point_KIT.toml, and the deck generator
+turns those above mid-supply into nodesets below VDD, so they follow the
+supply of each run. Stepping the sources up from zero keeps each iterate near
+a circuit that the supplies can bias. The SG13G2 bench lost no sample in
+runs full-1224d and full-1224f, the two that finished on SG13G2, and uses the
+same search.
+
+The searches reach the same operating point wherever none fails. Over all
+2,040 SKY130 offset runs, run full-1224f differs from run full-1224e by at
+most 12 uV of offset and 0.005 percentage points of Iz/Ix error, and from run
+full-1224d by at most 8 uV and 0.002 points outside the two samples that run
+full-1224d settled wrongly. On SG13G2 it differs from run full-1224d by at
+most 6 uV and 0.0003 points. Source stepping raised the wall time of the
+SKY130 full table by about a sixth (686 s in run full-1224e, 806 s in run
+full-1224f). tests/test_offset_bench.py runs the six samples of
+the table through the committed deck and checks that each gives the figures
+of its conducting state within 0.01 mV and 0.01 percentage points.

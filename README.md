@@ -81,7 +81,13 @@ into benches/, with post scripts in willow.post: ccii (range, Rx, Rz,
 bandwidths, peaking, Iz/Ix, supply current, PSRR, tracking), offset (offset
 and the Iz/Ix error of every mismatch sample), startup, reference and biquad.
 `signoff sim signoff/ccii_KIT.toml BENCH --schematic` runs one of them on the
-schematic. The sizing study (doc/sizing_study.rst) is written by
+schematic. The offset bench sets every conveyor net to its typical operating
+point (tt, 27 C, 1.2 V) before each mismatch sample's DC solution, because a
+few SKY130 samples otherwise printed an ngspice error or settled with Iz/Ix
+near zero. After a change of the schematic, `python3 -m
+willow.decks.operating_point` rewrites those values in
+willow/decks/operating_point_KIT.toml and `make benches` the decks; a unit
+test fails while the values are stale. The sizing study (doc/sizing_study.rst) is written by
 `python3 -m willow.study` from one named run.
 
 ### 4.1 Full table and short form
@@ -93,12 +99,12 @@ schematic.
 
 | Configuration | Points | Where it runs |
 |---|---|---|
-| signoff/ccii_KIT.toml | every binding row at 7 corners, 3 temperatures and 2 supplies, with 40 mismatch samples at every one of those points; about 2,200 runs per kit | `make full` |
-| signoff/ccii_KIT_short.toml | 14 single-point corners on SKY130 and 15 on SG13G2, and the full 40 offset samples at the two points where the full offset is largest; about 125 runs per kit | CI, in `make test` |
+| signoff/ccii_KIT.toml | every binding row at 7 corners, 3 temperatures and 2 supplies, with 40 mismatch samples at every one of those points; 2,200 runs per kit | `make full` |
+| signoff/ccii_KIT_short.toml | 17 single-point corners on SKY130 and 16 on SG13G2; every row names the corners at which it runs, so a corner added for one row's worst point runs that row alone; the full 40 offset samples at two of the points where the study's offset is largest | CI, in `make test` |
 
-The locked full rows offset and iz_ix_gain_mismatch name no corners yet, so
-signoff samples them at tt alone, and a listed test miss says so until the
-locked tables name all seven corners.
+Both sampled rows of the full table, offset and iz_ix_gain_mismatch, name all
+seven corners, so the full table holds them at 42 points per kit with 40
+samples at each.
 
 The full table is not run in CI. Its runs are mostly offset samples, and each
 costs its simulation and about a second of signoff's own preparation, so the
