@@ -161,7 +161,7 @@ sign-off forms report.
      - The short form's budget did not close, and CI did not show the 2-core time.
      - serious
      - The 100 kHz transient is judged at tt alone, the reference bench runs once per process and passive corner, the budget is 6 minutes before and 12 minutes after extraction, and CI prints wall and CPU time.
-     - The wall and CPU times that ``make test`` prints for every configuration, and the 2-core times of section 5 of the sign-off forms report (whole CI run 28 minutes, short forms 6.8 and 7.9 minutes, over their 6-minute budget until the bench cuts).
+     - The wall and CPU times that ``make test`` prints for every configuration, and the 2-core times of section 5 of the sign-off forms report (whole CI run 28 minutes, short forms 6.7 minutes each in the CI run at commit 4bf5cfe, over their 6-minute budget until the bench cuts).
    * - 22
      - A change outside the short form's points could move a row that only the full table sees.
      - serious

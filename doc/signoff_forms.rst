@@ -194,7 +194,9 @@ and each is listed in signoff/pending under both configurations.
 The times below were measured on 2026-12-24 on this 8-core machine. The
 2-core runs were pinned with taskset to two cores each, and other runs went
 on at once on the other cores, so they shared the caches and memory of the
-machine. The table gives the wall time of each run in seconds.
+machine. The CI run is a whole run of .ci/run on a fresh clone of commit
+4bf5cfe with an empty HOME, pinned to two cores while nothing else ran. The
+table gives the wall time of each run in seconds.
 
 .. list-table:: Run times (s)
    :header-rows: 1
@@ -203,6 +205,30 @@ machine. The table gives the wall time of each run in seconds.
      - Cores
      - Wall time (s)
      - Source
+   * - unit tests (pytest, one process)
+     - 2
+     - 427
+     - CI run at commit 4bf5cfe
+   * - primitives_sky130
+     - 2
+     - 218
+     - CI run at commit 4bf5cfe
+   * - primitives_sg13g2
+     - 2
+     - 124
+     - CI run at commit 4bf5cfe
+   * - ccii_sky130_short
+     - 2
+     - 401
+     - CI run at commit 4bf5cfe
+   * - ccii_sg13g2_short
+     - 2
+     - 403
+     - CI run at commit 4bf5cfe
+   * - whole CI run
+     - 2
+     - 1,655
+     - CI run at commit 4bf5cfe
    * - ccii_sky130_short
      - 2
      - 427
@@ -220,9 +246,12 @@ machine. The table gives the wall time of each run in seconds.
      - 961
      - full run full-1224f
 
-The SKY130 and SG13G2 short forms took 7.1 and 8.3 minutes on 2 cores, over
-the 6 minutes per short configuration that architecture section 5.6 budgets
-before extraction. The bench cuts of the next issue are planned to close this.
+The whole CI run took 28 minutes on 2 cores, within the 60 minutes of the
+specification. The SKY130 and SG13G2 short forms took 6.7 minutes each in the
+CI run and 7.1 and 8.3 minutes in run short-1224b, when other runs shared the
+machine, over the 6 minutes per short configuration that architecture section
+5.6 budgets before extraction. The bench cuts of the next issue are planned to
+close this.
 
 6. Checks of the short form
 ===========================
