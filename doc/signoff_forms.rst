@@ -325,8 +325,8 @@ willow.decks.operating_point`` runs the conveyor at tt, 27 C, 1.2 V without
 mismatch and writes the voltage of every net of the conveyor and its
 reference into willow/decks/operating_point_KIT.toml, and the deck generator
 turns those above mid-supply into nodesets below VDD, so they follow the
-supply of each run. Stepping the sources up from zero keeps each iterate near
-a circuit that the supplies can bias. The SG13G2 bench lost no sample in
+supply of each run. The sources are then stepped up from zero in place of
+the plain and gmin-stepped attempts. The SG13G2 bench lost no sample in
 runs full-1224d and full-1224f, the two that finished on SG13G2, and uses the
 same search.
 

@@ -86,7 +86,7 @@ def test_iz_ix_error_agrees_with_a_dc_increment(kit, outputs):
 # in gmin stepping at ss_lowrc, -40 C, 1.32 V, seed 28 (stopped run
 # full-1224e). The figures are those of the conducting state, which gmin
 # stepping or plain Newton reached in those runs; another search path ends up
-# to 3 uV and 0.0001 percentage points away, inside ngspice's tolerances.
+# to 3 uV and 0.0002 percentage points away, inside ngspice's tolerances.
 HARD_SAMPLES = {
     "sf_cold_low_seed19": ("sf", 1.1, -40.0, 19, 3.1729, -1.47853),
     "ss_lowrc_cold_seed39": ("ss_lowrc", 1.32, -40.0, 39, -5.76088, 0.751833),

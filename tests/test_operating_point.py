@@ -41,6 +41,16 @@ def test_own_nets_follow_own_subcircuits_only():
     assert own_nets(NETLIST) == {"xdut.inner", "xdut.xa.mid", "xdut.xb.mid"}
 
 
+def test_own_nets_read_continued_instance_lines():
+    continued = NETLIST.replace("Xb inner X VSS leaf", "Xb inner\n+ X VSS leaf")
+    assert own_nets(continued) == own_nets(NETLIST)
+
+
+def test_own_nets_refuse_a_subcircuit_without_its_end():
+    with pytest.raises(OperatingPointError, match="no .ends"):
+        own_nets(NETLIST.replace(".ends ccii_top\n", ""))
+
+
 def test_own_nets_need_the_top_cell():
     with pytest.raises(OperatingPointError, match="no subcircuit ccii_top"):
         own_nets(NETLIST.replace("ccii_top", "other"))

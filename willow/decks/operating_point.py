@@ -13,6 +13,7 @@ from pathlib import Path
 from ..blocks.conveyor import Conveyor
 from ..corners import get_corner
 from ..simulate import SimulationError, run_ngspice
+from ..study.netlist import NetlistError, instance_parts, subcircuits
 
 ROOT = Path(__file__).resolve().parents[2]
 KITS = ("sky130", "sg13g2")
@@ -35,32 +36,27 @@ def values_path(kit, root=ROOT):
 def own_nets(netlist, top="ccii_top"):
     """Every net inside top, as ngspice names it under INSTANCE, that lies in a
     subcircuit of the netlist and not inside a kit device's model."""
-    subckts, body = {}, None
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            body = subckts.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:]
-                                                                 if "=" not in w], "instances": []})
-        elif words[0].lower() == ".ends":
-            body = None
-        elif body is not None and words[0][0] in "xX":
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
-            body["instances"].append((words[0].lower(), nodes[:-1], nodes[-1]))
-    if top not in subckts:
+    try:
+        cells = {name.lower(): (ports, lines) for name, (ports, lines) in subcircuits(netlist).items()}
+    except NetlistError as exc:
+        raise OperatingPointError(str(exc)) from exc
+    if top not in cells:
         raise OperatingPointError(f"the netlist has no subcircuit {top}")
 
     nets = set()
 
-    def walk(name, path):
-        ports = set(subckts[name]["ports"])
-        for instance, nodes, cell in subckts[name]["instances"]:
-            for node in nodes:
+    def walk(cell, path):
+        ports, lines = cells[cell]
+        ports = {port.lower() for port in ports}
+        for line in lines:
+            if line[0].upper() != "X":
+                continue
+            name, nodes, child, _ = instance_parts(line)
+            for node in (node.lower() for node in nodes):
                 if node not in ports and node != "0":
                     nets.add(f"{path}.{node}")
-            if cell in subckts:
-                walk(cell, f"{path}.{instance}")
+            if child.lower() in cells:
+                walk(child.lower(), f"{path}.{name.lower()}")
 
     walk(top, INSTANCE)
     return nets

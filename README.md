@@ -81,10 +81,10 @@ into benches/, with post scripts in willow.post: ccii (range, Rx, Rz,
 bandwidths, peaking, Iz/Ix, supply current, PSRR, tracking), offset (offset
 and the Iz/Ix error of every mismatch sample), startup, reference and biquad.
 `signoff sim signoff/ccii_KIT.toml BENCH --schematic` runs one of them on the
-schematic. The offset bench sets every conveyor net to its typical operating
-point (tt, 27 C, 1.2 V) before each mismatch sample's DC solution, because a
-few SKY130 samples otherwise printed an ngspice error or settled with Iz/Ix
-near zero. After a change of the schematic, `python3 -m
+schematic. The offset bench starts each mismatch sample's DC solution from
+the typical operating point (tt, 27 C, 1.2 V) of every conveyor net and steps
+the sources up from zero, because a few SKY130 samples otherwise printed an
+ngspice error or settled with Iz/Ix near zero. After a change of the schematic, `python3 -m
 willow.decks.operating_point` rewrites those values in
 willow/decks/operating_point_KIT.toml and `make benches` the decks; a unit
 test fails while the values are stale. The sizing study (doc/sizing_study.rst) is written by
