@@ -251,7 +251,13 @@ specification. The SKY130 and SG13G2 short forms took 6.7 minutes each in the
 CI run and 7.1 and 8.3 minutes in run short-1224b, when other runs shared the
 machine, over the 6 minutes per short configuration that architecture section
 5.6 budgets before extraction. The bench cuts of the next issue are planned to
-close this.
+close this. A later CI run on a fresh clone of commit edab79f, pinned the
+same way, took 1,390 s on 2 cores: unit tests 330 s, primitives_sky130
+203 s, primitives_sg13g2 109 s, ccii_sky130_short 340 s and
+ccii_sg13g2_short 339 s. Since commit 4bf5cfe only the operating point
+generator's netlist reading, its tests and comments of the offset decks
+changed, and no bench's analyses, so the 265 s between the two runs does not
+come from the change.
 
 6. Checks of the short form
 ===========================
@@ -330,9 +336,9 @@ the plain and gmin-stepped attempts. The SG13G2 bench lost no sample in
 runs full-1224d and full-1224f, the two that finished on SG13G2, and uses the
 same search.
 
-The searches reach the same operating point wherever none fails. Over all
-2,040 SKY130 offset runs, run full-1224f differs from run full-1224e by at
-most 12 uV of offset and 0.005 percentage points of Iz/Ix error, and from run
+At the SKY130 offset samples that run full-1224e finished before it was
+stopped, run full-1224f differs from it by at most
+12 uV of offset and 0.005 percentage points of Iz/Ix error, and from run
 full-1224d by at most 8 uV and 0.002 points outside the two samples that run
 full-1224d settled wrongly. On SG13G2 it differs from run full-1224d by at
 most 6 uV and 0.0003 points. Source stepping raised the wall time of the
