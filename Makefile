@@ -98,8 +98,9 @@ study: schematics
 test: layouts schematics
 	@$(MAKE) --no-print-directory -k unit rules configurations forms
 
+# the unit tests run in JOBS processes (pytest-xdist)
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 rules:
 	$(CHECKS)

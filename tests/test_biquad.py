@@ -331,8 +331,24 @@ def test_nokit_deck_is_refused():
         deck("nokit", {})
 
 
-def test_deck_on_standin(tmp_path):
+def without_conveyor_nodesets(text):
+    """The deck without its nodesets on the conveyors' inner nets, which the
+    stand-in lacks; ngspice refuses a nodeset whose value is an expression on
+    a net that does not exist."""
+    text, count = re.subn(r"(?m)^\.nodeset v\(x(?:conveyor\d|port)\..*\n(?:\+ .*\n)*", "", text)
+    assert count == 3
+    return text
+
+
+def test_deck_sets_every_conveyor_net():
     text = deck("sky130", params("sky130"))
+    for instance in ("xconveyor1", "xconveyor2", "xport"):
+        assert f"v({instance}.xcore.hz)=" in text
+    assert ".nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(port_x)={vdd/2}" in text
+
+
+def test_deck_on_standin(tmp_path):
+    text = without_conveyor_nodesets(deck("sky130", params("sky130")))
     title, rest = text.split("\n", 1)
     (tmp_path / "deck.sp").write_text(f"{title}\n.param vdd = 1.2\n{STANDIN.read_text()}{rest}")
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -353,7 +369,7 @@ def test_deck_on_standin(tmp_path):
 
 
 def test_standin_port_terms_measured(tmp_path):
-    text = deck("sky130", params("sky130"))
+    text = without_conveyor_nodesets(deck("sky130", params("sky130")))
     title, rest = text.split("\n", 1)
     (tmp_path / "deck.sp").write_text(f"{title}\n.param vdd = 1.2\n{STANDIN.read_text()}{rest}")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -337,8 +337,9 @@ def test_inputs_name_every_part(project):
     labels = set(found)
     assert {"config:signoff/ccii_sky130.toml", "config:signoff/ccii_sky130.limits.toml",
             "config:signoff/ccii_sky130.common.toml", "netlist:build/sky130/spice/ccii_top.spice",
-            "deck:benches/offset_sky130.sp", "source:willow/post/ccii.py",
-            "source:willow/decks/ccii.py", "model:sky130A/libs.tech/ngspice/spinit"} <= labels
+            "deck:benches/offset_sky130.sp", "deck:benches/ccii_sky130_range.sp",
+            "deck:benches/ccii_sky130_track.sp", "source:willow/post/ccii.py",
+            "source:willow/post/command.py", "model:sky130A/libs.tech/ngspice/spinit"} <= labels
     assert any(label.startswith("model:sky130A/libs.tech/combined/continuous/") for label in labels)
     assert digest.inputs(CONFIG, project) == found
 
@@ -359,11 +360,27 @@ def test_changed_netlist_changes_the_digest(project):
 def test_changed_deck_limits_and_imported_module_change_the_digest(project):
     before = digest.inputs(CONFIG, project)
     edit(project / "benches" / "offset_sky130.sp", "Rload x mid 5k", "Rload x mid 4k")
-    edit(project / "willow" / "decks" / "ccii.py", "\n", "\nSPARE = 1\n")
+    edit(project / "willow" / "post" / "command.py", "\n", "\nSPARE = 1\n")
     edit(project / "signoff" / "ccii_sky130.limits.toml", "max    = 150", "max    = 140")
     assert digest.differences(before, digest.inputs(CONFIG, project)) == [
         "config:signoff/ccii_sky130.limits.toml: changed", "deck:benches/offset_sky130.sp: changed",
-        "source:willow/decks/ccii.py: changed"]
+        "source:willow/post/command.py: changed"]
+
+
+def test_decks_that_a_command_names_are_digested(project):
+    before = digest.inputs(CONFIG, project)
+    edit(project / "benches" / "ccii_sky130_drive.sp", "Ix 0 x dc 0 ac 1", "Ix 0 x dc 0 ac 2")
+    assert digest.differences(before, digest.inputs(CONFIG, project)) == [
+        "deck:benches/ccii_sky130_drive.sp: changed"]
+    (project / "benches" / "ccii_sky130_track.sp").unlink()
+    with pytest.raises(FullError, match="no deck benches/ccii_sky130_track.sp"):
+        digest.inputs(CONFIG, project)
+
+
+def test_command_decks_are_its_sp_words():
+    assert digest.command_decks("python3 -m willow.post.ccii --deck benches/a_b.sp --deck c.SP --tracking-corner tt") == [
+        "benches/a_b.sp", "c.SP"]
+    assert digest.command_decks("python3 -m willow.post.ccii") == []
 
 
 def test_missing_netlist_or_deck_fails(project):
@@ -439,7 +456,7 @@ def test_record_refuses_inputs_changed_during_the_run(project):
     found = digest.inputs(CONFIG, project)
     inputs_file.write_text(json.dumps({"digest": digest.digest(found), "inputs": found,
                                        "started": "now", "commit": "abc"}))
-    edit(project / "benches" / "ccii_sky130.sp", "Rload_low x_low mid 100k", "Rload_low x_low mid 90k")
+    edit(project / "benches" / "ccii_sky130_range.sp", "Rload x mid 100k", "Rload x mid 90k")
     output = project / "run.out"
     output.write_text("SIGNOFF OPEN ccii_sky130\n")
     with pytest.raises(FullError, match="inputs changed during the run"):

@@ -78,6 +78,19 @@ def test_nodeset_card_continues_over_lines(tmp_path):
     assert lines == [".nodeset v(xdut.inner)=0.3000 v(xdut.xa.mid)={vdd-0.3000}", "+ v(xdut.xb.mid)=0.1000"]
 
 
+def test_nodeset_card_of_another_instance(tmp_path):
+    path = values_file(tmp_path, 'vdd = 1.2\n[nodes]\n"xdut.inner" = 0.3\n"xdut.xa.mid" = 0.9\n')
+    lines = nodeset_lines("sky130", netlist=NETLIST, path=path, instance="XPort")
+    assert lines == [".nodeset v(xport.inner)=0.3000 v(xport.xa.mid)={vdd-0.3000}"]
+
+
+@pytest.mark.parametrize("instance", ["port", "x.dut", ""])
+def test_nodeset_card_refuses_a_name_that_is_no_instance(tmp_path, instance):
+    path = values_file(tmp_path, 'vdd = 1.2\n[nodes]\n"xdut.inner" = 0.3\n')
+    with pytest.raises(OperatingPointError, match="not the name of a subcircuit instance"):
+        nodeset_lines("sky130", netlist=NETLIST, path=path, instance=instance)
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "no operating point file"),
     ('vdd = 1.2\n[nodes\n', "not readable TOML"),

@@ -17,12 +17,14 @@ KITS = ("sky130", "sg13g2")
 
 
 def bench_names():
-    """Every module of this package that has a deck function."""
+    """Every module of this package that has a deck function, or a decks
+    function for a bench of several decks."""
     names = []
     for module in pkgutil.iter_modules(decks.__path__):
         if module.name.startswith("_"):
             continue
-        if hasattr(importlib.import_module(f"{decks.__name__}.{module.name}"), "deck"):
+        found = importlib.import_module(f"{decks.__name__}.{module.name}")
+        if hasattr(found, "deck") or hasattr(found, "decks"):
             names.append(module.name)
     return sorted(names)
 
@@ -32,13 +34,18 @@ def parameters(kit):
         return tomllib.load(file)
 
 
-def render(bench, kit):
+def render(bench, kit, root=ROOT):
+    """Each deck of a bench for a kit, by its path."""
     module = importlib.import_module(f"{decks.__name__}.{bench}")
-    return module.deck(kit, parameters(kit))
+    if hasattr(module, "decks"):
+        return {deck_path(bench, kit, root, part): text for part, text in module.decks(kit).items()}
+    return {deck_path(bench, kit, root): module.deck(kit, parameters(kit))}
 
 
-def deck_path(bench, kit, root=ROOT):
-    return Path(root) / "benches" / f"{bench}_{kit}.sp"
+def deck_path(bench, kit, root=ROOT, part=None):
+    """benches/BENCH_KIT.sp, or benches/BENCH_KIT_PART.sp for one deck of several."""
+    suffix = f"_{part}" if part else ""
+    return Path(root) / "benches" / f"{bench}_{kit}{suffix}.sp"
 
 
 def main(argv=None):
@@ -56,14 +63,13 @@ def main(argv=None):
     stale = []
     for bench in benches:
         for kit in args.kit or KITS:
-            path = deck_path(bench, kit)
-            text = render(bench, kit)
-            if args.check:
-                if not path.is_file() or path.read_text() != text:
-                    stale.append(path)
-            else:
-                path.write_text(text)
-                print(f"wrote {path.relative_to(ROOT)}")
+            for path, text in render(bench, kit).items():
+                if args.check:
+                    if not path.is_file() or path.read_text() != text:
+                        stale.append(path)
+                else:
+                    path.write_text(text)
+                    print(f"wrote {path.relative_to(ROOT)}")
     for path in stale:
         print(f"stale: {path.relative_to(ROOT)}", file=sys.stderr)
     return 1 if stale else 0

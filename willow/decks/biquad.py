@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 from ..kits import get_kit
+from .operating_point import nodeset_lines
 from ..post.biquad import (CAPACITORS, CONVEYORS, EXCITATIONS, F_HIGH, F_LOW, FILTER_FILES, INPUTS,
                            PASSIVES, PORT_FILES, PORT_NETS, PORT_SOURCES, REFERENCE, RESISTORS,
                            filter_vectors, port_vectors)
@@ -39,6 +40,19 @@ def filter_lines():
         lines.append(f"{name} {first} {second} {PASSIVES[name]:g}")
     # the Z nodes have no DC path but through the conveyors
     lines.append(".nodeset " + " ".join(f"v({z})={{vdd/2}}" for y, x, z in CONVEYORS.values()))
+    return lines
+
+
+def operating_point(kit, netlist=None):
+    """Nodesets on every net of the three conveyors from the typical operating
+    point, and on each X, which sits at mid-supply like every other port. Each
+    sweep solves its own operating point; without these, each one fell back to
+    gmin stepping (Willow conveyor sizing study, section 9)."""
+    lines = ["* the DC search starts from the typical operating point of every conveyor net",
+             ".nodeset " + " ".join(f"v({x})={{vdd/2}}" for y, x, z in CONVEYORS.values())
+             + f" v({PORT_NETS['x']})={{vdd/2}}"]
+    for instance in [f"xconveyor{name}" for name in CONVEYORS] + ["xport"]:
+        lines += nodeset_lines(kit.name, netlist, instance=instance)
     return lines
 
 
@@ -79,6 +93,8 @@ def deck(kit, params):
         *filter_lines(),
         "",
         *fixture_lines(),
+        "",
+        *operating_point(kit),
         "",
         ".control",
         "set wr_singlescale",

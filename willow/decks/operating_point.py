@@ -98,14 +98,19 @@ def nodeset_terms(vdd, nodes):
     return terms
 
 
-def nodeset_lines(kit, netlist=None, path=None, per_line=4):
-    """The .nodeset card of the kit's conveyor nets, checked against the netlist."""
+def nodeset_lines(kit, netlist=None, path=None, per_line=4, instance=INSTANCE):
+    """The .nodeset card of the kit's conveyor nets, checked against the netlist,
+    for a conveyor instance of that name (the values file names them under xdut)."""
     vdd, nodes = load_values(kit, path)
     nets = own_nets(netlist if netlist is not None else Conveyor(kit).spice())
     unknown = sorted(set(nodes) - nets)
     if unknown:
         raise OperatingPointError(f"operating point of {kit} names nets that the netlist lacks: {', '.join(unknown)}; "
                                   "run python3 -m willow.decks.operating_point")
+    if not re.fullmatch(r"x\w*", instance, re.IGNORECASE):
+        raise OperatingPointError(f"{instance!r} is not the name of a subcircuit instance")
+    prefix = f"{INSTANCE}."
+    nodes = {instance.lower() + name[len(INSTANCE):]: value for name, value in nodes.items() if name.startswith(prefix)}
     terms = nodeset_terms(vdd, nodes)
     rows = [" ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
     return [f".nodeset {rows[0]}"] + [f"+ {row}" for row in rows[1:]]

@@ -108,6 +108,11 @@ def command_modules(command):
     return [words[index + 1] for index, word in enumerate(words[:-1]) if word == "-m"]
 
 
+def command_decks(command):
+    """The SPICE decks that a command line names (words that end in .sp)."""
+    return [word for word in shlex.split(command) if word.lower().endswith(".sp")]
+
+
 def model_files(kit, corners, pdk_root=None):
     """Every model, start-up and OSDI file that the corners load, followed through .include and .lib."""
     pdk_root = Path(pdk_root or PDK_ROOT)
@@ -196,6 +201,11 @@ def inputs(config_path, root=ROOT, pdk_root=None):
                 if not named:
                     raise FullError(f"bench {bench.get('name')}: {key} {bench[key]!r} runs no python3 -m module")
                 modules += named
+        # a command runs decks of its own, which it names
+        for deck in command_decks(bench.get("command", "")):
+            if not (root / deck).is_file():
+                raise FullError(f"bench {bench.get('name')}: no deck {deck}")
+            found[f"deck:{deck}"] = sha256(without_comments((root / deck).read_text()).encode())
     for module in sorted(set(modules)):
         for path in module_files(module, root):
             found[f"source:{path.relative_to(root)}"] = sha256(path.read_bytes())

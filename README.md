@@ -15,11 +15,12 @@ On a fresh machine with the tools listed below, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds every layout and netlist into build/, and runs `signoff run` on the four configurations that CI runs: both primitive configurations and the short form of both conveyor tables |
-| `make test` | the same build, then the unit tests (pytest), the own layout rule checks on every built cell, `signoff run` on the same four configurations, and the two checks that tie the short forms to the last full run; every part runs, and it fails when any of them fails |
+| `make test` | the same build, then the unit tests (pytest, in JOBS processes with pytest-xdist), the own layout rule checks on every built cell, `signoff run` on the same four configurations, and the two checks that tie the short forms to the last full run; every part runs, and it fails when any of them fails |
 | `make full FULL_RUN=name` | runs `signoff run` on the full conveyor tables, signoff/ccii_sky130.toml and ccii_sg13g2.toml, and records each run under that name in doc/full_runs; it takes longer than CI allows |
 | `make study RUN=name` | the sizing study's runs, and its tables in doc/sizing_study_tables.rst |
 
-`make JOBS=8` runs eight Magic jobs at once (the default is 2). `make checks`
+`make JOBS=8` runs eight Magic jobs and eight test processes at once (the
+default is 2). `make checks`
 runs only the build and the own layout rule checks. `make schematics` renders
 the conveyor schematics from the committed parameter files, `make sizing`
 rewrites those files from the design choices, and `make benches` rewrites the
@@ -81,20 +82,29 @@ into benches/, with post scripts in willow.post: ccii (range, Rx, Rz,
 bandwidths, peaking, Iz/Ix, supply current, PSRR, tracking), offset (offset
 and the Iz/Ix error of every mismatch sample), startup, reference and biquad.
 `signoff sim signoff/ccii_KIT.toml BENCH --schematic` runs one of them on the
-schematic. The offset bench starts each mismatch sample's DC solution from
-the typical operating point (tt, 27 C, 1.2 V) of every conveyor net and steps
-the sources up from zero, because a few SKY130 samples otherwise printed an
-ngspice error or settled with Iz/Ix near zero. After a change of the schematic, `python3 -m
+schematic. The ccii bench is a command, `python3 -m willow.post.ccii`, that
+runs one small deck per fixture (benches/ccii_KIT_range.sp, _follow.sp,
+_drive.sp and _track.sp, one conveyor each) with the models and cells that
+signoff gives each run, and prints the figures; the short form runs the
+tracking deck at tt alone, where its tracking row is judged. The ccii, offset
+and biquad decks start each DC solution from the typical operating point (tt,
+27 C, 1.2 V) of every conveyor net; the offset bench tries plain Newton from
+there and steps the sources up from zero where it fails, never gmin stepping,
+because a few SKY130 samples otherwise printed an ngspice error or settled
+with Iz/Ix near zero. After a change of the schematic, `python3 -m
 willow.decks.operating_point` rewrites those values in
 willow/decks/operating_point_KIT.toml and `make benches` the decks; a unit
-test fails while the values are stale. The sizing study (doc/sizing_study.rst) is written by
+test fails while the values are stale. Where the time of a bench run goes is
+in the sizing study, section 9, with `python3 -m willow.study.bench_cost`,
+which times the set-up and each analysis of a run's decks. The sizing study (doc/sizing_study.rst) is written by
 `python3 -m willow.study` from one named run.
 
 ### 4.1 Full table and short form
 
 Each conveyor table has two forms with the same rows and limits. Both include
 one file of cells and benches per kit (signoff/ccii_KIT.common.toml), so a
-bench is written once. Until the conveyor layout exists, both forms judge the
+bench is written once; the ccii bench alone is given by each form, because the
+short form runs its tracking deck at tt alone. Until the conveyor layout exists, both forms judge the
 schematic.
 
 | Configuration | Points | Where it runs |
@@ -117,7 +127,8 @@ passes.
 `make full` records each run in doc/full_runs: the run's values
 (ccii_KIT.values.csv) and a digest of its inputs (ccii_KIT.json), taken before
 the run starts. The inputs are the configuration and its included files, the
-schematic netlist without comments, the bench decks, the post scripts with the
+schematic netlist without comments, the bench decks (those that a command
+names too), the post scripts and commands with the
 willow modules they import, and every model, start-up and OSDI file that the
 corners load. Two own checks in `make test` read the record
 (`python3 -m willow.full digest` and `coverage`):
@@ -134,6 +145,13 @@ band between the limits for a two-sided row (iz_ix_gain, 0.97 to 1.03). Only
 the owner of the locked tables changes the short corners, so a gap stays
 listed until then.
 
+`python3 -m willow.full compare --before FOLDER --out FILE` sets two recorded
+full runs side by side, row by row: each row's worst point in both, its values
+at tt, 27 C, and its largest move at one point against the move that the row
+may make when only the benches changed (1 %, 0.05 dB for peaking, 0.5 mV for
+offset and headroom). doc/full_runs/comparison.rst compares run full-1224f,
+whose records are kept in doc/full_runs/full-1224f, with the last run.
+
 ## 5. Layout
 
 ```
@@ -143,7 +161,7 @@ willow/primitives  the primitives and their templates
 willow/blocks      the conveyor, reference and top cell templates
 willow/sizing      design choices, hand sizing, operating-point tables, parameter files
 willow/decks       generators of the conveyor bench decks
-willow/post        post scripts of the conveyor benches
+willow/post        post scripts of the conveyor benches, and the ccii bench's command
 willow/study       the sizing study runs and tables
 willow/corners.py  corners of the specification tables and their model lines
 willow/checks      own layout rule checks on the built GDS (KLayout Python)
