@@ -44,11 +44,13 @@ PASS.
 ==================================
 
 The offset bench now prints the Iz/Ix error of every mismatch sample at
-1 kHz, for the row iz_ix_gain_mismatch. After the operating point that gives
-the offset, an AC analysis drives 1 A into X through a 0 V source at the pin,
-and the figure is (|Iz/Ix| - 1) x 100 %, with both currents read at the
-pins, so the share of the current that the 5 kohm load takes does not enter
-it. Y and Z stay at mid-supply.
+1 kHz, for the row iz_ix_gain_mismatch. An AC analysis drives 1 A into X
+through a 0 V source at the pin, and the figure is (|Iz/Ix| - 1) x 100 %,
+with both currents read at the pins, so the share of the current that the
+5 kohm load takes does not enter it. Y and Z stay at mid-supply. Since run
+full-1225a the offset is read from the operating point that this AC analysis
+solves and keeps (ngspice's keepopinfo), in place of an operating point
+analysis of its own before it (section 7).
 
 The figure was compared with a second simulation of another kind, two DC
 operating points of the same mismatch sample with +1 uA and -1 uA into X,
@@ -78,16 +80,51 @@ SG13G2, largest at -40 C, and the mean stays within 0.4 %. The row is missed
 at every point on both kits, because the X and Z output devices are not yet
 sized for it.
 
-3. Full run full-1224f
-======================
+3. Full runs full-1224f and full-1225a
+======================================
 
-Both full tables were run with ``make full FULL_RUN=full-1224f`` on
+The last recorded full run is full-1225a, made on 2026-12-25 with ``make
+full FULL_RUN=full-1225a`` on the 8 cores of this machine, with nothing else
+running, from commit debe90f, after the benches were made cheaper
+(Willow conveyor sizing study, section 9). Its report is generated below from
+the records. Every row of both tables moved from run full-1224f by at most
+1 %, 0.05 dB of peaking or 0.5 mV of offset, but for the four headroom rows,
+which moved by up to 1.9 mV, less than the 2 mV step of the ramp near the
+rails; doc/full_runs/comparison.rst gives every row of both runs and the
+study's section 9 the reason. The rest of this section is the report of run
+full-1224f.
+
+.. list-table:: Full runs on 8 cores
+   :header-rows: 1
+
+   * - Configuration
+     - Run
+     - Wall time (s)
+     - CPU time (s)
+   * - ccii_sky130
+     - full-1224f
+     - 806
+     - 6,324
+   * - ccii_sky130
+     - full-1225a
+     - 348
+     - 2,685
+   * - ccii_sg13g2
+     - full-1224f
+     - 961
+     - 7,564
+   * - ccii_sg13g2
+     - full-1225a
+     - 398
+     - 3,082
+
+Both full tables of run full-1224f were run with ``make full FULL_RUN=full-1224f`` on
 2026-12-24 on the 8 cores of this machine, after the lock had named all seven
-corners in the sampled rows. The record of each run is in doc/full_runs, with
-its values and the digest of its inputs taken before it started. Both runs
-began from a tree with uncommitted edits, so their records name the commit
-with +changes, and the digest check on the committed tree finds every input
-of both runs equal. The report below is generated from the records.
+corners in the sampled rows. The record of each run, with its values and
+the digest of its inputs taken before it started, is kept in
+doc/full_runs/full-1224f. Both runs began from a tree with uncommitted edits,
+so their records name the commit with +changes, and the digest check on the
+committed tree found every input of both runs equal.
 
 The table gives the time of each full table and the offset bench's share of
 it. The share is that bench's part of the summed ngspice time of all runs of
@@ -118,7 +155,8 @@ or 0.001 in the row's unit. Runs full-1224b to full-1224e were not recorded
 (section 7). One stretch point gave no value: on SG13G2 the startup bench at
 tt, -40 C, 0.9 V stopped with a timestep too small, so the stretch rows
 startup_slow_0v9 and startup_fast_0v9 are not measured there, as in run
-full-1224a. The startup bench was not changed in this run.
+full-1224a. The startup bench was not changed in this run, nor in run
+full-1225a, which lost the same point.
 
 The sampled rows now hold 1,680 samples per row and kit. SKY130 misses the
 offset at 8 of 42 points, all at 125 C but fs, 27 C, 1.1 V, and worst at
@@ -132,34 +170,51 @@ SG13G2 meets it at every point, with its worst at ff_highrc, 125 C, 1.32 V
 =============
 
 Both short configurations were run once with ``signoff run -j 2`` on
-2026-12-24 (run short-1224b), on the inputs of run full-1224f, each pinned
-with taskset to two cores while the unit tests used four others. The table
-gives their times and verdicts.
+2026-12-25 (run short-1225a), on the inputs of run full-1225a, each pinned
+with taskset to two cores of its own while nothing else ran, and before that
+on 2026-12-24 (run short-1224b), on the inputs of run full-1224f, each pinned
+to two cores while the unit tests used four others. The table gives their
+times and verdicts.
 
-.. list-table:: Short run short-1224b
+.. list-table:: Short runs on 2 cores
    :header-rows: 1
 
    * - Configuration
+     - Run
      - Corners
      - Wall time (s)
      - CPU time (s)
      - Verdict
    * - ccii_sky130_short
+     - short-1224b
      - 17
      - 427
      - 847
      - SIGNOFF OPEN
+   * - ccii_sky130_short
+     - short-1225a
+     - 17
+     - 123
+     - 237
+     - SIGNOFF OPEN
    * - ccii_sg13g2_short
+     - short-1224b
      - 16
      - 498
      - 989
      - SIGNOFF OPEN
+   * - ccii_sg13g2_short
+     - short-1225a
+     - 16
+     - 160
+     - 310
+     - SIGNOFF OPEN
 
-Every figure of the short run at a point that the full run also holds equals
-the full figure (section 3), and since run full-1224f this includes the short
-offset points. The corners that the locked tables added for one row each gave
-the figures below, which are the worst values of run full-1224a at the same
-points.
+Every figure of each short run at a point that its full run also holds
+equals the full figure (section 3), and since run full-1224f this includes
+the short offset points. The corners that the locked tables added for one row
+each gave the figures below in both short runs, which are the worst values of
+run full-1224a at the same points.
 
 .. list-table:: Corners added for one row
    :header-rows: 1
@@ -167,7 +222,7 @@ points.
    * - Kit
      - Corner
      - Row
-     - short-1224b
+     - short-1224b and short-1225a
    * - SKY130
      - ss_lowrc, -40 C, 1.1 V (ss_lowrc_cold_low)
      - iz_ix_gain
@@ -281,8 +336,8 @@ Both checks run in ``make test`` and read the records in doc/full_runs.
 Either check also fails when a pending row under its key stands for nothing
 that it finds, and when a record, a values file or an input cannot be read.
 Where several points share a row's worst value, one of them in the short form
-is enough. On the records of run full-1224f the digest check finds nothing
-stale, and the coverage check finds gaps only on the sampled rows, which
+is enough. On the records of runs full-1224f and full-1225a the digest check
+finds nothing stale, and the coverage check finds gaps only on the sampled rows, which
 signoff/pending lists under ``willow:short:coverage``. On SKY130 the offset
 worst point is the short point fs_hot, but three points within 5 % of the
 limit are outside the form, and the Iz/Ix worst point (ss, -40 C, 1.1 V) is
@@ -325,16 +380,23 @@ it lost.
    * - full-1224f
      - nodesets on every conveyor net, source stepping from the start
      - none on either kit
+   * - full-1225a
+     - nodesets on every conveyor net, plain Newton, then source stepping, never gmin stepping; one search for both figures
+     - none on either kit; 870 of 2,040 SKY130 runs and 758 of 2,040 SG13G2 runs fell back to source stepping
 
 The committed deck uses the last search. ``python3 -m
 willow.decks.operating_point`` runs the conveyor at tt, 27 C, 1.2 V without
 mismatch and writes the voltage of every net of the conveyor and its
 reference into willow/decks/operating_point_KIT.toml, and the deck generator
 turns those above mid-supply into nodesets below VDD, so they follow the
-supply of each run. The sources are then stepped up from zero in place of
-the plain and gmin-stepped attempts. The SG13G2 bench lost no sample in
-runs full-1224d and full-1224f, the two that finished on SG13G2, and uses the
-same search.
+supply of each run. Plain Newton starts from there, and where it fails the
+sources are stepped up from zero; gmin stepping, whose search met the
+overflow in run full-1224e, is switched off (gminsteps=0). The one AC
+analysis solves the operating point and keeps it (keepopinfo), and the offset
+is read from it, so each sample has one search where it had two, an op
+analysis and the AC analysis's own. The SG13G2 bench lost no sample in runs
+full-1224d, full-1224f and full-1225a, the three that finished on SG13G2, and
+uses the same search.
 
 At the SKY130 offset samples that run full-1224e finished before it was
 stopped, run full-1224f differs from it by at most
@@ -345,4 +407,10 @@ most 6 uV and 0.0003 points. Source stepping raised the wall time of the
 SKY130 full table by about a sixth (686 s in run full-1224e, 806 s in run
 full-1224f). tests/test_offset_bench.py runs the six samples of
 the table through the committed deck and checks that each gives the figures
-of its conducting state within 0.01 mV and 0.01 percentage points.
+of its conducting state within 0.01 mV and 0.01 percentage points; it passes
+with the search of run full-1225a. Against run full-1224f, the mean plus and
+minus three sigma of both sampled rows in run full-1225a moved by at most
+8.5 uV of offset and 0.03 % of the Iz/Ix error on SKY130, and 5.3 uV and
+0.01 % on SG13G2 (doc/full_runs/comparison.rst); a sample settled in a
+state like those of run full-1224d, off by 100 mV or more, would have moved
+them by millivolts.

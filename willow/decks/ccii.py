@@ -67,8 +67,7 @@ def range_deck(kit, netlist=None, step_time=RAMP_STEP_S, time_step=None):
     band = f"{FINE_BAND_V:g}"
     coarse_end = f"(vdd/2 - {band}) / {coarse_rate}"
     ramp_end = f"{coarse_end} + {band} / {fine_rate}"
-    lines = head(kit, "range", "Y range, PSRR and Rz") + [
-        "",
+    fixture = [
         f"* {RANGE_LOAD_OHM / 1e3:g} kohm from X to mid-supply, Z held at mid-supply. Y sits at",
         "* mid-supply in each operating point and ramps from there to VSS, then, in a",
         "* second run from the same point, to VDD. A transient ramp in place of a dc",
@@ -80,26 +79,13 @@ def range_deck(kit, netlist=None, step_time=RAMP_STEP_S, time_step=None):
         "Xdut vdd 0 y x z ccii_top",
         f"Rload x mid {spice_number(RANGE_LOAD_OHM)}",
         "Vz z mid dc 0 ac 0",
-        *operating_point(kit, netlist),
-        "",
-        ".csparam supply={vdd}",
-        ".option noinit",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
+    ]
+    tran = f"tran {spice_number(time_step)} $ramp_end 0 {spice_number(time_step)}"
+    control = [
         "* 1 V of ripple on the supply, then 1 V at Z; each alone, at 1 kHz",
-        "alter vdd acmag = 1",
-        one_point(),
-        "let ripple = v(vdd)",
-        "let image = v(x)",
+        "alter vdd acmag = 1", one_point(), "let ripple = v(vdd)", "let image = v(x)",
         f"wrdata {PSRR_FILE} ripple image",
-        "alter vdd acmag = 0",
-        "alter vz acmag = 1",
-        one_point(),
-        "let zz = -1 / i(vz)",
-        f"wrdata {RZ_FILE} zz",
+        "alter vdd acmag = 0", "alter vz acmag = 1", one_point(), "let zz = -1 / i(vz)", f"wrdata {RZ_FILE} zz",
         "",
         "* Y range; the ramp's end becomes a variable because a vector stays",
         "* behind in the plot that made it. Gear integration, because trapezoidal",
@@ -107,103 +93,52 @@ def range_deck(kit, netlist=None, step_time=RAMP_STEP_S, time_step=None):
         f"let value = {ramp_end.replace('vdd', 'supply')}",
         "set ramp_end = $&value",
         "option method=gear",
-        f"tran {spice_number(time_step)} $ramp_end 0 {spice_number(time_step)}",
-        f"wrdata {RANGE_FILES['low']} v(y) v(x) v(vdd)",
+        tran, f"wrdata {RANGE_FILES['low']} v(y) v(x) v(vdd)",
         "alter ey gain = 1",
-        f"tran {spice_number(time_step)} $ramp_end 0 {spice_number(time_step)}",
-        f"wrdata {RANGE_FILES['high']} v(y) v(x) v(vdd)",
-        ".endc",
-        "",
-        ".end",
+        tran, f"wrdata {RANGE_FILES['high']} v(y) v(x) v(vdd)",
     ]
-    return lines
+    return assemble(kit, "range", "Y range, PSRR and Rz", fixture, netlist, control, [".csparam supply={vdd}"])
+
+
+def assemble(kit, part, about, fixture, netlist, control, cards=()):
+    """A deck: its fixture, the nodesets, cards before the options, and its control lines."""
+    return head(kit, part, about) + ["", *fixture, *operating_point(kit, netlist), "", *cards,
+                                      ".option noinit", "", ".control", "set wr_singlescale",
+                                      "set wr_vecnames", "", *control, ".endc", "", ".end"]
+
+
+def follower(y_source):
+    """The follower fixture with its Y source: 5 kohm from X to mid-supply, Z held at mid-supply."""
+    return ["Vdd vdd 0 {vdd}", y_source, "Xdut vdd 0 y x z ccii_top",
+            f"Rload x mid {spice_number(AC_LOAD_OHM)}", "Vz mid z 0"]
 
 
 def follow_deck(kit, netlist=None):
-    return head(kit, "follow", "Vx/Vy and supply current") + [
-        "",
-        f"* {AC_LOAD_OHM / 1e3:g} kohm from X to mid-supply, Z held at mid-supply, Y at mid-supply",
-        "Vdd vdd 0 {vdd}",
-        "Vy y 0 dc {vdd/2} ac 1",
-        "Xdut vdd 0 y x z ccii_top",
-        f"Rload x mid {spice_number(AC_LOAD_OHM)}",
-        "Vz mid z 0",
-        *operating_point(kit, netlist),
-        "",
-        ".option noinit",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
-        "* supply current at Vy = VDD/2",
-        "op",
-        "let idd = -i(vdd)",
-        f"echo \"idd\" > {SUPPLY_FILE}",
-        f"echo \"$&idd\" >> {SUPPLY_FILE}",
-        "",
-        ac_sweep(),
-        "let vx_vy = v(x) / v(y)",
-        f"wrdata {FOLLOW_FILE} vx_vy",
-        ".endc",
-        "",
-        ".end",
-    ]
+    fixture = [f"* {AC_LOAD_OHM / 1e3:g} kohm from X to mid-supply, Z held at mid-supply, Y at mid-supply",
+               *follower("Vy y 0 dc {vdd/2} ac 1")]
+    control = ["* supply current at Vy = VDD/2", "op", "let idd = -i(vdd)", f"echo \"idd\" > {SUPPLY_FILE}",
+               f"echo \"$&idd\" >> {SUPPLY_FILE}", "", ac_sweep(), "let vx_vy = v(x) / v(y)",
+               f"wrdata {FOLLOW_FILE} vx_vy"]
+    return assemble(kit, "follow", "Vx/Vy and supply current", fixture, netlist, control)
 
 
 def drive_deck(kit, netlist=None):
-    return head(kit, "drive", "Rx and Iz/Ix") + [
-        "",
-        "* AC current into X and nothing else there, Y and Z at mid-supply; with Y held",
-        "* the loop keeps X at mid-supply, so the current source carries no DC",
-        "Vdd vdd 0 {vdd}",
-        "Xdut vdd 0 mid x z ccii_top",
-        "Ix 0 x dc 0 ac 1",
-        "Vz mid z 0",
-        *operating_point(kit, netlist),
-        "",
-        ".option noinit",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
-        "* 1 A into X, so its voltage is Rx and the current out of Z is Iz/Ix",
-        ac_sweep(),
-        "let zx = v(x)",
-        "let iz_ix = i(vz)",
-        f"wrdata {DRIVE_FILE} zx iz_ix",
-        ".endc",
-        "",
-        ".end",
-    ]
+    fixture = ["* AC current into X and nothing else there, Y and Z at mid-supply; with Y held",
+               "* the loop keeps X at mid-supply, so the current source carries no DC",
+               "Vdd vdd 0 {vdd}", "Xdut vdd 0 mid x z ccii_top", "Ix 0 x dc 0 ac 1", "Vz mid z 0"]
+    control = ["* 1 A into X, so its voltage is Rx and the current out of Z is Iz/Ix", ac_sweep(),
+               "let zx = v(x)", "let iz_ix = i(vz)", f"wrdata {DRIVE_FILE} zx iz_ix"]
+    return assemble(kit, "drive", "Rx and Iz/Ix", fixture, netlist, control)
 
 
 def track_deck(kit, netlist=None):
-    stop = spice_number(track_stop())
-    return head(kit, "track", "tracking of a 100 kHz sine") + [
-        "",
-        f"* {AC_LOAD_OHM / 1e3:g} kohm from X to mid-supply, Z held at mid-supply",
-        "Vdd vdd 0 {vdd}",
-        f"Vy y 0 dc {{vdd/2}} sin({{vdd/2}} {spice_number(TRACK_AMPLITUDE_V)} {spice_number(TRACK_HZ)})",
-        "Xdut vdd 0 y x z ccii_top",
-        f"Rload x mid {spice_number(AC_LOAD_OHM)}",
-        "Vz mid z 0",
-        *operating_point(kit, netlist),
-        "",
-        ".option noinit",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "",
-        f"* {spice_number(TRACK_SETTLE_S)}s settle the start, the period after them is read",
-        f"tran {spice_number(TRACK_STEP_S)} {stop} 0 {spice_number(TRACK_STEP_S)}",
-        f"wrdata {TRAN_FILE} v(y) v(x)",
-        ".endc",
-        "",
-        ".end",
-    ]
+    sine = f"sin({{vdd/2}} {spice_number(TRACK_AMPLITUDE_V)} {spice_number(TRACK_HZ)})"
+    fixture = [f"* {AC_LOAD_OHM / 1e3:g} kohm from X to mid-supply, Z held at mid-supply",
+               *follower(f"Vy y 0 dc {{vdd/2}} {sine}")]
+    control = [f"* {spice_number(TRACK_SETTLE_S)}s settle the start, the period after them is read",
+               f"tran {spice_number(TRACK_STEP_S)} {spice_number(track_stop())} 0 {spice_number(TRACK_STEP_S)}",
+               f"wrdata {TRAN_FILE} v(y) v(x)"]
+    return assemble(kit, "track", "tracking of a 100 kHz sine", fixture, netlist, control)
 
 
 BUILDERS = {"range": range_deck, "follow": follow_deck, "drive": drive_deck, "track": track_deck}

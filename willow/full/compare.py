@@ -5,9 +5,9 @@
 
 """Compares two recorded full runs of one conveyor table row by row: the
 value at each row's worst point in either run, the values at tt, 27 C, and the
-largest move over the points that both runs hold, against the move that the
-row allows (issue "Conveyor benches made cheaper, both forms": 1 %, 0.05 dB
-for a peaking row, 0.5 mV for offset and headroom rows).
+largest move over the points that both runs hold, against the move that a
+change of the benches alone may make: 1 %, 0.05 dB for a peaking row, 0.5 mV
+for offset and headroom rows. A larger move is explained by reading the decks.
 """
 
 from collections import defaultdict

@@ -31,7 +31,7 @@ from pathlib import Path
 ANALYSES = ("op", "ac", "tran", "dc", "noise", "tf")
 STAMP = "bench_cost_stamp"
 STAMP_LINE = re.compile(rf"^{STAMP}_(\d+)_(\d+\.\d+)\s*$", re.MULTILINE)
-SKIPPED = ("header.spice", "cells.spice")
+SIGNOFF_FILES = ("header.spice", "cells.spice")
 
 
 class CostError(RuntimeError):
@@ -43,7 +43,7 @@ def decks_of(folder):
     folder = Path(folder)
     if (folder / "run.sp").is_file():
         return [folder / "run.sp"]
-    found = sorted(path for path in folder.glob("*.sp") if path.name not in SKIPPED)
+    found = sorted(path for path in folder.glob("*.sp") if path.name not in SIGNOFF_FILES)
     if not found:
         raise CostError(f"{folder}: no deck (run.sp or a command's *.sp)")
     return found
