@@ -98,9 +98,11 @@ study: schematics
 test: layouts schematics
 	@$(MAKE) --no-print-directory -k unit rules configurations forms
 
-# the unit tests run in JOBS processes (pytest-xdist)
+# the unit tests run in JOBS processes (pytest-xdist), each test file in one of
+# them, so that a file's module fixtures and the sweep tables that its tests
+# share are computed once
 unit:
-	$(PYTHON) -m pytest -q -n $(JOBS)
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 rules:
 	$(CHECKS)
