@@ -161,7 +161,7 @@ sign-off forms report.
      - The short form's budget did not close, and CI did not show the 2-core time.
      - serious
      - The 100 kHz transient is judged at tt alone, the reference bench runs once per process and passive corner, the budget is 6 minutes before and 12 minutes after extraction, and CI prints wall and CPU time.
-     - The wall and CPU times that ``make test`` prints for every configuration, and the 2-core times of section 5 of the sign-off forms report (whole CI run 28 minutes, short forms 6.7 minutes each in the CI run at commit 4bf5cfe, over their 6-minute budget until the bench cuts).
+     - The wall and CPU times that ``make test`` prints for every configuration, and the 2-core times of section 5 of the sign-off forms report: whole CI run 28 minutes and short forms 6.7 minutes each at commit 4bf5cfe, over their 6-minute budget; after the bench cuts of the sizing study, section 9 (the short form's tracking deck runs at tt alone), whole CI run 16.2 minutes and short forms 112 s and 156 s at commit 900cf62, within it. The 12-minute budget after extraction is judged when the layout exists.
    * - 22
      - A change outside the short form's points could move a row that only the full table sees.
      - serious

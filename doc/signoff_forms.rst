@@ -246,6 +246,49 @@ and each is listed in signoff/pending under both configurations.
 5. Run times
 ============
 
+Two whole runs of .ci/run on a fresh clone of commit 900cf62, with an empty
+HOME and a bare environment (env -i), were made on 2026-12-25 after the
+benches were made cheaper: one pinned with taskset to two cores while nothing
+else ran, one on all 8 cores of this machine. Both passed. The table gives
+each part's wall time in seconds; the unit tests ran in 2 and in 8
+processes.
+
+.. list-table:: CI runs at commit 900cf62 (s)
+   :header-rows: 1
+
+   * - Part
+     - 2 cores
+     - 8 cores
+   * - unit tests (pytest-xdist, one process per core)
+     - 340
+     - 42
+   * - primitives_sky130
+     - 183
+     - 64
+   * - primitives_sg13g2
+     - 105
+     - 35
+   * - ccii_sky130_short
+     - 112
+     - 49
+   * - ccii_sg13g2_short
+     - 156
+     - 60
+   * - whole CI run
+     - 971
+     - 290
+
+The whole CI run took 16.2 minutes on 2 cores, against 24.4 minutes at commit
+2813842 (1,466 s: unit tests 432 s in one process, the short forms 336 s and
+302 s), within the 35 minutes that the bench cuts aimed at and the 60 of the
+specification. Each short form takes under 3 minutes on 2 cores, within the 6
+minutes per short configuration that architecture section 5.6 budgets before
+extraction. The unit tests gain little from the second process on 2 cores
+(340 s against 367 s in one process on another fresh clone, pinned to two
+other cores while other runs went on),
+because their sweep and bench fixtures already run their simulations two at
+a time. The earlier runs below are kept as they were measured.
+
 The times below were measured on 2026-12-24 on this 8-core machine. The
 2-core runs were pinned with taskset to two cores each, and other runs went
 on at once on the other cores, so they shared the caches and memory of the
