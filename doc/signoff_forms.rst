@@ -89,7 +89,7 @@ running, from commit debe90f, after the benches were made cheaper
 (Willow conveyor sizing study, section 9). Its report is generated below from
 the records. Every row of both tables moved from run full-1224f by at most
 1 %, 0.05 dB of peaking or 0.5 mV of offset, but for the four headroom rows,
-which moved by up to 1.9 mV, less than the 2 mV step of the ramp near the
+which moved by up to 1.8 mV, less than the 2 mV step of the ramp near the
 rails; doc/full_runs/comparison.rst gives every row of both runs and the
 study's section 9 the reason. The rest of this section is the report of run
 full-1224f.

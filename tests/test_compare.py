@@ -6,6 +6,9 @@
 import pytest
 
 from willow.full import FullError, compare
+from willow.full.coverage import VALUES_COLUMNS
+
+from test_full import write_values
 
 LIMITS = """
 kind = "analog"
@@ -43,13 +46,11 @@ min = 40
 stretch = true
 """
 
-HEADER = "row,where,value,unit,netlist\n"
+HEADER = ",".join(VALUES_COLUMNS) + "\n"
 
 
 def write(tmp_path, name, rows):
-    path = tmp_path / name
-    path.write_text(HEADER + "".join(f'{row},"{where}",{value},,schematic\n' for row, where, value in rows))
-    return path
+    return write_values(tmp_path / name, rows)
 
 
 def base_rows(changes=None):

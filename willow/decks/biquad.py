@@ -3,6 +3,7 @@
 # Universal filter bench with the port-model fixture
 # ------------------------------------------------------------------------------
 
+from ..blocks.conveyor import Conveyor
 from ..kits import get_kit
 from .operating_point import nodeset_lines
 from ..post.biquad import (CAPACITORS, CONVEYORS, EXCITATIONS, F_HIGH, F_LOW, FILTER_FILES, INPUTS,
@@ -51,6 +52,7 @@ def operating_point(kit, netlist=None):
     lines = ["* the DC search starts from the typical operating point of every conveyor net",
              ".nodeset " + " ".join(f"v({x})={{vdd/2}}" for y, x, z in CONVEYORS.values())
              + f" v({PORT_NETS['x']})={{vdd/2}}"]
+    netlist = netlist if netlist is not None else Conveyor(kit.name).spice()
     for instance in [f"xconveyor{name}" for name in CONVEYORS] + ["xport"]:
         lines += nodeset_lines(kit.name, netlist, instance=instance)
     return lines

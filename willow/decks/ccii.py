@@ -3,6 +3,7 @@
 # Conveyor port bench: one small deck per fixture
 # ------------------------------------------------------------------------------
 
+from ..blocks.conveyor import Conveyor
 from ..kits import get_kit
 from ..post.ccii import (AC_LOAD_OHM, AC_POINTS_PER_DECADE, AC_START_HZ, AC_STOP_HZ, DRIVE_FILE, FINE_BAND_V,
                          FOLLOW_FILE, PARTS, PSRR_FILE, RAMP_STEP_S, RANGE_FILES, RANGE_LOAD_OHM, RZ_FILE,
@@ -12,9 +13,10 @@ from .operating_point import nodeset_lines
 
 # The bench runs four decks, one conveyor each, which python3 -m
 # willow.post.ccii runs with signoff's models and cells and reads. A run of the
-# former single deck, with all four fixtures in every analysis, spent most of
-# its time in subcircuit expansion and in transients of conveyors that no
-# figure read (Willow conveyor sizing study, section 9).
+# former single deck held all four fixtures in every analysis and spent most
+# of its time in the two transients, which solved all four conveyors though
+# the tracking reads one fixture and the ramps two (Willow conveyor sizing
+# study, section 9).
 
 # SPICE scale suffixes
 SUFFIXES = ((1e9, "g"), (1e6, "meg"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"))
@@ -148,6 +150,7 @@ def decks(kit, netlist=None, step_time=RAMP_STEP_S):
     """The four decks of the ccii bench of a kit, by part; netlist is the
     conveyor whose nets carry the nodesets (default: the kit's rendered one)."""
     kit = get_kit(kit)
+    netlist = netlist if netlist is not None else Conveyor(kit.name).spice()
     found = {}
     for part in PARTS:
         extra = {"step_time": step_time} if part == "range" else {}
