@@ -23,9 +23,11 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# every cell is drawn in its own empty run folder under build/KIT/run
+# every cell is drawn in its own empty run folder under build/KIT/run; ccii_top
+# draws its primitives again inside its own Magic session
 layouts: $(DEPS)
 	$(PYTHON) -m willow.build $(foreach kit,$(KITS),--kit $(kit)) --jobs $(JOBS)
+	$(PYTHON) -m willow.blocks $(foreach kit,$(KITS),--kit $(kit)) --layout
 
 # conveyor schematics rendered from the committed parameter files
 schematics: $(DEPS)
@@ -63,7 +65,7 @@ signoff: layouts schematics
 	@$(MAKE) --no-print-directory configurations
 
 # the two checks that tie the short forms to the last recorded full run
-forms: schematics
+forms: layouts schematics
 	@status=0; \
 	$(PYTHON) -m willow.full digest || status=1; \
 	$(PYTHON) -m willow.full coverage || status=1; \
@@ -72,7 +74,7 @@ forms: schematics
 # both full tables on what is built now, recorded in doc/full_runs under the
 # name FULL_RUN; the inputs are digested before each run and must not change during it
 FULL_RUN ?= full-$(shell date -u +%Y%m%d-%H%M)
-full: schematics
+full: layouts schematics
 	@status=0; \
 	for config in $(FULL); do \
 	    $(PYTHON) -m willow.full inputs signoff/$$config.toml --out build/full/$$config.inputs.json || exit 1; \

@@ -45,6 +45,11 @@ class Built:
     def drawing(self, key, make):
         return self.get(key, lambda folder: make(folder))
 
+    def cell(self, kit, name):
+        primitive = next(cell for cell in catalog.cells(kit) if cell.name == name)
+        return self.get(("cell", kit, name), lambda folder: layouts.build_primitive(
+            primitive, folder, self.probe_dir))
+
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory, probe_dir):
@@ -120,6 +125,147 @@ def test_rows_split_at_their_rings_in_both_orders(kit, bad_first, built, tmp_pat
 def test_single_finger_cell_has_no_matched_row(kit, built):
     violations = found("pair_dummies", kit, built.ring(kit, "p"))
     assert [v.message for v in violations] == ["no row of two or more fingers in the cell"]
+
+
+# ------------------------------------------------------------------------------
+# pair_dummies: the dummy gate beside the outermost active fingers
+# ------------------------------------------------------------------------------
+
+# Catalog cells with the gate length (nm) of the row that the edits are drawn in
+DAMAGED = [("mirror_p_w2_l1_x1", 1000), ("shifter_w1_l0p5_u2", 500)]
+
+# Side -> end named in the message, index of the end dummy unit's inner gate, outward sign
+ENDS = {"left": ("first", 1, -1), "right": ("last", -2, 1)}
+
+
+def centre_um(box):
+    return (box.left + box.right) / 2000
+
+
+def end_gates(kit, path, length, side):
+    """Outer dummy, inner dummy and outermost active gate at one end, before any edit."""
+    boxes = layouts.gate_boxes(kit, path, length)
+    return boxes[:3] if side == "left" else boxes[::-1][:3]
+
+
+def pitch_messages(kit, path):
+    return [v.message for v in found("pair_dummies", kit, path)]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("name, length", DAMAGED)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_end_dummy_without_its_inner_finger_fails(kit, name, length, side, built, tmp_path):
+    source = built.cell(kit, name)
+    assert found("pair_dummies", kit, source) == []
+    end, inner, _ = ENDS[side]
+    outer, dummy, active = end_gates(kit, source, length, side)
+    path = layouts.drop_gate(kit, source, tmp_path / "dropped.gds", inner, length)
+    violations = found("pair_dummies", kit, path)
+    assert len(violations) == 1
+    spacing = abs(centre_um(active) - centre_um(outer))
+    pitch = abs(centre_um(active) - centre_um(dummy))
+    assert f"beside the {end} active finger" in violations[0].message
+    assert f"is {spacing:.3f} um from it, not at the row's gate pitch of {pitch:.3f} um" \
+        in violations[0].message
+    assert violations[0].x == pytest.approx(centre_um(active))
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("outward, passes", [(0, True), (2, True), (-2, True), (3, False),
+                                             (-3, False), (5, False), (-5, False)])
+def test_dummy_gate_off_the_pitch_fails(kit, side, outward, passes, built, tmp_path):
+    # 2 and 3 nm are off the grid and bracket the tolerance of half a 5 nm step
+    assert get_kit(kit).grid == 5
+    end, inner, sign = ENDS[side]
+    path = layouts.move_gate(kit, built.cell(kit, "mirror_p_w2_l1_x1"), tmp_path / "moved.gds",
+                             inner, 1000, sign * outward)
+    messages = pitch_messages(kit, path)
+    if passes:
+        assert messages == []
+    else:
+        assert len(messages) == 1 and f"beside the {end} active finger" in messages[0]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("outward", [0, 5, -5])
+def test_dummy_unit_off_the_row_pitch_fails(kit, side, outward, built, tmp_path):
+    # the whole unit moves with its diffusion, so only the row's inner unit gaps show it
+    end, inner, sign = ENDS[side]
+    outer = 0 if side == "left" else -1
+    path = layouts.move_unit(kit, built.pair(kit), tmp_path / "moved.gds", outer, 1000,
+                             sign * outward)
+    messages = pitch_messages(kit, path)
+    if outward == 0:
+        assert messages == []
+    else:
+        assert len(messages) == 1 and f"beside the {end} active finger" in messages[0]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("outward", [0, 5])
+def test_dummy_finger_in_the_active_unit_keeps_the_in_unit_pitch(kit, side, outward, built,
+                                                                tmp_path):
+    source = built.drawing(("half", kit), lambda folder: layouts.split_pair(
+        kit, "pair_half", layouts.half_dummy_units(), folder, built.probe_dir))
+    end, _, sign = ENDS[side]
+    outer = 0 if side == "left" else -1
+    path = layouts.move_gate(kit, source, tmp_path / "moved.gds", outer, 1000, sign * outward)
+    messages = pitch_messages(kit, path)
+    if outward == 0:
+        assert messages == []
+    else:
+        boxes = layouts.gate_boxes(kit, source, 1000)
+        pitch = centre_um(boxes[1]) - centre_um(boxes[0])
+        assert messages == [f"the dummy gate beside the {end} active finger of a 12-finger row is "
+                            f"{pitch + 0.005:.3f} um from it, not at the row's gate pitch of "
+                            f"{pitch:.3f} um"]
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("outward", [0, 5, -5])
+def test_pocket_dummy_unit_off_the_other_end_fails(side, outward, built, tmp_path):
+    # a pocket row has one active unit, so its two ends are held to each other
+    source = pocket(built, "abba", [GOOD_ROW] * 4)
+    _, _, sign = ENDS[side]
+    outer = 0 if side == "left" else -1
+    path = layouts.move_unit("sky130", source, tmp_path / "moved.gds", outer, 1000, sign * outward)
+    violations = found("pair_dummies", "sky130", path)
+    if outward == 0:
+        assert violations == []
+        return
+    boxes = layouts.gate_boxes("sky130", source, 1000)
+    pitch = centre_um(boxes[2]) - centre_um(boxes[1])
+    moved = pitch + outward / 1000
+    spacings = (moved, pitch) if side == "left" else (pitch, moved)
+    assert [v.message for v in violations] == [
+        f"the dummy gates beside the first and last active fingers of a 6-finger row are "
+        f"{spacings[0]:.3f} and {spacings[1]:.3f} um from them, and a row without a unit gap "
+        f"between active fingers needs the two to match"]
+    pocket_gates = boxes[:6] if side == "left" else boxes[-6:]
+    middle = (centre_um(pocket_gates[2]) + centre_um(pocket_gates[3])) / 2
+    assert violations[0].x == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_row_without_an_in_unit_spacing_cannot_be_checked(kit, built):
+    path = built.drawing(("half_only", kit), lambda folder: layouts.split_pair(
+        kit, "pair_half_only", layouts.half_dummies_only(), folder, built.probe_dir))
+    with pytest.raises(CheckError, match="has no in-unit spacing between active fingers"):
+        found("pair_dummies", kit, path)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_finger_cut_short_cannot_be_checked(kit, side, built, tmp_path):
+    _, inner, _ = ENDS[side]
+    path = layouts.shorten_gate(kit, built.cell(kit, "mirror_p_w2_l1_x1"), tmp_path / "short.gds",
+                                inner, 1000)
+    with pytest.raises(CheckError, match="has 1 source/drain sides, not 2"):
+        found("pair_dummies", kit, path)
 
 
 # ------------------------------------------------------------------------------
@@ -381,7 +527,7 @@ def test_command_refuses_bad_arguments(argv):
 def test_all_fails_on_a_missing_build(tmp_path):
     code, lines = command(["all", "--kit", "sg13g2", "--build", str(tmp_path)])
     assert code == 1
-    runs = sum(len(catalog.rules_for(c)) for c in catalog.cells("sg13g2"))
+    runs = sum(len(catalog.rules_for(c)) for c in catalog.cells("sg13g2")) + len(catalog.block_rules(get_kit("sg13g2")))
     assert sum("cannot check" in line and "no such file" in line for line in lines) == runs
     assert f"not checked {runs}" in lines[-1]
 
@@ -408,3 +554,14 @@ def test_catalog_lists_rules_by_class():
             assert ("pocket_ties" in rules) == (kind == "LevelShifter" and kit == "sky130"), cell.name
             assert ("sg13g2_lu_b" in rules) == (kit == "sg13g2"), cell.name
     assert set(rule for rule in catalog.RULE_CELLS) <= set(RULES)
+
+
+def test_block_rules_follow_the_laid_out_kits():
+    assert catalog.block_rules(get_kit("sky130")) == []
+    assert catalog.block_rules(get_kit("sg13g2")) == [("ccii_top", rule) for rule in catalog.BLOCK_RULES]
+
+
+def test_all_names_the_block_on_its_kit(tmp_path):
+    code, lines = command(["all", "--kit", "sg13g2", "--build", str(tmp_path)])
+    assert code == 1
+    assert sum("ccii_top.gds" in line and "cannot check" in line for line in lines) == len(catalog.BLOCK_RULES)

@@ -6,6 +6,7 @@
 import csv
 import json
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -392,9 +393,42 @@ def test_missing_netlist_or_deck_fails(project):
         digest.inputs(CONFIG, project)
 
 
-def test_a_layout_is_not_digested_yet(project):
+def fake_extract(monkeypatch, project, text, code=0):
+    """signoff extract replaced by a stand-in that writes text as the extracted netlist."""
+    calls = []
+
+    def run(command, cwd, **options):
+        calls.append(command)
+        if code == 0 and text is not None:
+            path = Path(cwd) / "build" / "extracted" / f"{command[-1]}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        return subprocess.CompletedProcess(command, code, "", "" if code == 0 else "no layout")
+    monkeypatch.setattr(subprocess, "run", run)
+    return calls
+
+
+def test_a_layout_adds_its_extracted_netlist(project, monkeypatch):
     edit(project / "signoff" / "ccii_sky130.common.toml", 'layout    = ""', 'layout    = "build/top.gds"')
-    with pytest.raises(FullError, match="extracted netlist is not part of the digest"):
+    calls = fake_extract(monkeypatch, project, "* extracted\n.subckt ccii_top VDD VSS Y X Z\nR1 X Y 1\n.ends\n")
+    found = digest.inputs(CONFIG, project)
+    assert calls == [["signoff", "extract", str(CONFIG), "ccii_top"]]
+    assert "extracted:ccii_top" in found
+    # comments do not count, a changed wire does
+    fake_extract(monkeypatch, project, "* other comment\n.subckt ccii_top VDD VSS Y X Z\nR1 X Y 1\n.ends\n")
+    assert digest.inputs(CONFIG, project)["extracted:ccii_top"] == found["extracted:ccii_top"]
+    fake_extract(monkeypatch, project, ".subckt ccii_top VDD VSS Y X Z\nR1 X Y 2\n.ends\n")
+    assert digest.inputs(CONFIG, project)["extracted:ccii_top"] != found["extracted:ccii_top"]
+
+
+@pytest.mark.parametrize("text, code", [(None, 0), ("x", 1)])
+def test_a_failed_extraction_fails(project, monkeypatch, text, code):
+    edit(project / "signoff" / "ccii_sky130.common.toml", 'layout    = ""', 'layout    = "build/top.gds"')
+    stale = project / "build" / "extracted" / "ccii_top.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* an extraction from before\n")
+    fake_extract(monkeypatch, project, text, code)
+    with pytest.raises(FullError, match="signoff extract of ccii_top failed"):
         digest.inputs(CONFIG, project)
 
 

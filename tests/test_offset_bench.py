@@ -52,7 +52,7 @@ def outputs(tmp_path_factory):
     jobs = {}
     for kit in KITS:
         netlist = Conveyor(kit).spice()
-        jobs[kit, "bench"] = with_netlist(offset.deck(kit, parameters(kit)), netlist)
+        jobs[kit, "bench"] = with_netlist(offset.deck(kit, parameters(kit), flat=False), netlist)
         jobs[kit, "increment"] = increment_deck(netlist)
 
     def one(key):

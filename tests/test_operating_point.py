@@ -6,7 +6,7 @@
 import pytest
 
 from willow.decks import operating_point
-from willow.decks.operating_point import (OperatingPointError, load_values, nodeset_lines, nodeset_terms,
+from willow.decks.operating_point import (OperatingPointError, flat_name, load_values, nodeset_lines, nodeset_terms,
                                           own_nets)
 
 KITS = ["sky130", "sg13g2"]
@@ -82,6 +82,33 @@ def test_nodeset_card_of_another_instance(tmp_path):
     path = values_file(tmp_path, 'vdd = 1.2\n[nodes]\n"xdut.inner" = 0.3\n"xdut.xa.mid" = 0.9\n')
     lines = nodeset_lines("sky130", netlist=NETLIST, path=path, instance="XPort")
     assert lines == [".nodeset v(xport.inner)=0.3000 v(xport.xa.mid)={vdd-0.3000}"]
+
+
+def test_flat_names_join_the_levels_below_the_instance():
+    assert flat_name("xdut.xcore.hz") == "xdut.xcore_hz"
+    assert flat_name("xdut.bn") == "xdut.bn"
+    assert flat_name("xport.xref.rs") == "xport.xref_rs"
+
+
+def test_flat_card_names_the_block_nets_and_leaves_out_primitive_insides(tmp_path):
+    netlist = NETLIST.replace(".subckt leaf A B VSS\n", ".subckt unit A B VSS\n"
+                              "XR1 A n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=2\n"
+                              "XR2 n1 B VSS sky130_fd_pr__res_xhigh_po_0p69 l=2\n.ends unit\n"
+                              ".subckt leaf A B VSS\nXu A B VSS unit\n")
+    path = values_file(tmp_path, 'vdd = 1.2\n[nodes]\n"xdut.inner" = 0.3\n"xdut.xa.mid" = 0.9\n'
+                                 '"xdut.xa.xu.n1" = 0.2\n')
+    lines = nodeset_lines("sky130", netlist=netlist, path=path, flat=True, instance="XPort")
+    assert lines == [".nodeset v(xport.inner)=0.3000 v(xport.xa_mid)={vdd-0.3000}"]
+    lines = nodeset_lines("sky130", netlist=netlist, path=path, flat=False)
+    assert lines == [".nodeset v(xdut.inner)=0.3000 v(xdut.xa.mid)={vdd-0.3000} v(xdut.xa.xu.n1)=0.2000"]
+
+
+def test_flat_names_are_the_default_of_the_laid_out_kit(tmp_path):
+    hierarchical = " ".join(nodeset_lines("sg13g2", flat=False))
+    flat = " ".join(nodeset_lines("sg13g2"))
+    assert "v(xdut.xcore.hz)" in hierarchical and "v(xdut.xcore_hz)" in flat
+    assert "xcore.hz" not in flat
+    assert "v(xdut.xcore.hz)" in " ".join(nodeset_lines("sky130"))
 
 
 @pytest.mark.parametrize("instance", ["port", "x.dut", ""])

@@ -225,3 +225,79 @@ def test_sized_ring_is_the_smallest_whole_micrometre(row, tmp_path, probe_dir):
                 assert "cannot hold" in str(error)
                 refused.append(kit_name)
         assert refused, smaller
+
+
+# ------------------------------------------------------------------------------
+# Pairs in several rows, and shielded drains
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pair_rows_each_end_in_dummies(kit_name):
+    pair = DiffPair(get_kit(kit_name), "p", 1600, 2000, 8, rows=2)
+    roles = pair.roles()
+    assert roles == (["dummy"] + list("ABBA" * 2) + ["dummy"]) * 2
+    _, devices = subcircuit(pair.spice())
+    assert len(devices) == 2 * len(roles)
+    assert sum(1 for d in devices if d[0] == "D1") == sum(1 for d in devices if d[0] == "D2") == 16
+
+
+@pytest.mark.parametrize("units, rows", [(8, 3), (8, 8), (6, 2), (4, 0)])
+def test_pair_rows_that_break_abba_are_refused(units, rows):
+    with pytest.raises(PrimitiveError):
+        DiffPair(get_kit("sg13g2"), "p", 1600, 2000, units, rows=rows)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pair_rows_share_one_guard(kit_name, probe_dir):
+    kit = get_kit(kit_name)
+    one = DiffPair(kit, "p", 1600, 2000, 8).layout(probe_dir)
+    two = DiffPair(kit, "p", 1600, 2000, 8, rows=2).layout(probe_dir)
+    width = lambda cell: max(r.x1 for _, r in cell.shapes) - min(r.x0 for _, r in cell.shapes)
+    height = lambda cell: max(r.y1 for _, r in cell.shapes) - min(r.y0 for _, r in cell.shapes)
+    assert width(two) < 0.7 * width(one)
+    assert height(two) > 1.5 * height(one)
+    assert [name for name, _, _ in two.ports] == ["D1", "D2", "G1", "G2", "S", "VDD"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("polarity, rail", [("n", "VSS"), ("p", "VDD")])
+def test_shielded_pair_has_its_rail_between_the_drains(kit_name, polarity, rail, probe_dir):
+    kit = get_kit(kit_name)
+    cell = DiffPair(kit, "p", 1600, 2000, 4, polarity=polarity, shield=True).layout(probe_dir)
+    labels = {name: rect for name, _, rect in cell.ports}
+    tracks = sorted((rect.cy, net) for net, rect in labels.items() if net in ("S", "D1", "D2", rail))
+    order = [net for _, net in tracks]
+    assert abs(order.index("D1") - order.index("D2")) == 2
+    assert order[(order.index("D1") + order.index("D2")) // 2] == rail
+    gates = sorted((rect.cy, net) for net, rect in labels.items() if net in ("G1", "G2"))
+    between = [net for net, rect in labels.items() if gates[0][0] < rect.cy < gates[1][0]]
+    assert between == [] and gates[1][0] - gates[0][0] > 1.5 * (tracks[1][0] - tracks[0][0])
+    plain = DiffPair(kit, "p", 1600, 2000, 4, polarity=polarity).layout(probe_dir)
+    labels = {name: rect for name, _, rect in plain.ports}
+    assert abs(labels["D1"].cy - labels["D2"].cy) < abs(tracks[0][0] - tracks[-1][0])
+    with pytest.raises(PrimitiveError):
+        DiffPair(kit, "p", 1600, 2000, 4, shield="yes")
+
+
+# ------------------------------------------------------------------------------
+# Followers in several rows
+# ------------------------------------------------------------------------------
+
+def test_follower_rows_each_end_in_dummies_with_a_tie_between_them(probe_dir):
+    from willow.primitives.level_shifter import LevelShifter
+    kit = get_kit("sg13g2")
+    shifter = LevelShifter(kit, "s", 250, 2000, 10, 1.9, 3750, 4000, rows=5)
+    assert shifter.follower_roles() == (["dummy"] + list("ABBA") + ["dummy"]) * 5
+    cell = shifter.layout(probe_dir)
+    strips = [rect for layer, rect in cell.shapes if layer == "ptap" and rect.width > 10 * rect.height]
+    # the guard's own top and bottom sides and one strip between each two of the six rows
+    assert len(strips) == 2 + 5
+    one = LevelShifter(kit, "s", 250, 2000, 10, 1.9, 3750, 4000).layout(probe_dir)
+    assert len([r for layer, r in one.shapes if layer == "ptap" and r.width > 10 * r.height]) == 2
+
+
+@pytest.mark.parametrize("kit_name, units, rows", [("sg13g2", 10, 2), ("sg13g2", 10, 0), ("sky130", 4, 2)])
+def test_follower_rows_that_do_not_fit_are_refused(kit_name, units, rows):
+    from willow.primitives.level_shifter import LevelShifter
+    with pytest.raises(PrimitiveError):
+        LevelShifter(get_kit(kit_name), "s", 1000, 2000, units, 1.9, 3750, 4000, rows=rows)

@@ -87,3 +87,70 @@ def test_reference_current_against_a_simulation(kit, tmp_path):
         "echo \"iref = $&iref\"", ".endc", ".end"])
     output = run_ngspice(kit, deck, tmp_path / "run")
     assert read_value(output, "iref") == pytest.approx(params["reference"]["iref_ua"] * 1e-6, rel=0.10)
+
+
+def test_follower_model_length_is_checked():
+    choices = copy.deepcopy(load_choices("sg13g2"))
+    follower = choices["devices"]["follower"]
+    for garbled in (0, -4000, follower["l"] + 1000, "4000"):
+        follower["model_l"] = garbled
+        with pytest.raises(DesignError, match="model_l"):
+            size("sg13g2", choices)
+
+
+def test_long_device_from_a_shorter_length():
+    """A 4 um finger taken at 2 um and equal width agrees with its own table."""
+    own = design.sweep.bias("sg13g2", "nmos", 250, 4000, 4, "tt", 27, 1.9e-6, 0.4)
+    scaled = design.long_bias("sg13g2", "nmos", 250, 4000, 2000, 4, "tt", 27, 1.9e-6, 0.4)
+    assert scaled["vgs"] == pytest.approx(own["vgs"], abs=0.02)
+    assert scaled["gm"] == pytest.approx(own["gm"], rel=0.15)
+    assert design.long_bias("sg13g2", "nmos", 250, 4000, None, 4, "tt", 27, 1.9e-6, 0.4) == own
+    # a twice as long device at the same width needs more gate voltage
+    longer = design.long_bias("sg13g2", "nmos", 250, 8000, 4000, 4, "tt", 27, 1.9e-6, 0.4)
+    assert longer["vgs"] > own["vgs"] + 0.02
+
+
+def test_follower_shift_against_a_simulation(tmp_path):
+    """The stated shift of the long SG13G2 follower against its fingers in ngspice, within 25 mV."""
+    params = load_params("sg13g2")
+    shifter = params["cells"]["shifter"]
+    fingers = 2 * shifter["units"]
+    w, l = shifter["w"] / 1000, shifter["l"] / 1000
+    current = shifter["current_ua"] * 1e-6
+    lines = ["* follower finger group at tt, 27 C", "Vd d 0 0.4", "Vg g 0 0"]
+    lines += [f"XM{k} d g 0 0 sg13_lv_nmos w={w}u l={l}u" for k in range(fingers)]
+    lines += [".temp 27", ".control", "dc vg 0 1 0.001",
+              f"meas dc vgs find v(g) when vd#branch={-current}", "echo \"shift = $&vgs\"", ".endc", ".end"]
+    output = run_ngspice("sg13g2", "\n".join(lines) + "\n", tmp_path / "run")
+    assert read_value(output, "shift") == pytest.approx(params["prediction"]["shift_v"], abs=0.025)
+
+
+# ------------------------------------------------------------------------------
+# Layout table
+# ------------------------------------------------------------------------------
+
+def test_layout_table_sets_rows_and_shields():
+    cells = {"out_p": {"type": "pair"}, "shifter": {"type": "shifter"}, "sink": {"type": "pair"}}
+    design.arrange(cells, {"rows": {"out_p": 4, "shifter": 5}, "shield": ["sink"]})
+    assert cells == {"out_p": {"type": "pair", "rows": 4}, "shifter": {"type": "shifter", "rows": 5},
+                     "sink": {"type": "pair", "shield": True}}
+    untouched = {"out_p": {"type": "pair"}}
+    design.arrange(untouched, {})
+    assert untouched == {"out_p": {"type": "pair"}}
+
+
+@pytest.mark.parametrize("layout", [
+    {"rows": {"nothing": 2}}, {"rows": {"out_p": 0}}, {"rows": {"out_p": True}}, {"rows": {"out_p": "4"}},
+    {"rows": [4]}, {"shield": ["shifter"]}, {"shield": ["nothing"]}, {"shield": "out_p"},
+])
+def test_garbled_layout_table_is_refused(layout):
+    cells = {"out_p": {"type": "pair"}, "shifter": {"type": "shifter"}}
+    with pytest.raises(DesignError):
+        design.arrange(cells, layout)
+
+
+def test_sg13g2_parameter_file_carries_the_layout_table():
+    params = load_params("sg13g2")
+    assert params["cells"]["out_p"]["rows"] == 4 and params["cells"]["shifter"]["rows"] == 5
+    assert all(params["cells"][role].get("shield") for role in ("pair", "sink", "out_n", "out_p"))
+    assert not any("rows" in cell or "shield" in cell for cell in load_params("sky130")["cells"].values())

@@ -245,3 +245,16 @@ def rules_for(primitive):
     kind = type(primitive).__name__
     return [rule for rule, (classes, kits) in RULE_CELLS.items()
             if (classes is None or kind in classes) and (kits is None or primitive.kit.name in kits)]
+
+
+# The same rules on the blocks that are laid out, whose rows are the primitives'
+BLOCK_RULES = ("pair_dummies", "guard_ring", "sg13g2_lu_b", "sg13g2_wide_metal")
+
+
+def block_rules(kit):
+    """(block, rule) of every laid-out block of a kit."""
+    from .blocks.layout import LAYOUT_KITS, TOP
+    if kit.name not in LAYOUT_KITS:
+        return []
+    return [(TOP, rule) for rule in BLOCK_RULES
+            if RULE_CELLS[rule][1] is None or kit.name in RULE_CELLS[rule][1]]

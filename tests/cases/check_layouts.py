@@ -66,6 +66,30 @@ def strip_pair(kit, name, root, probe_dir):
     return build_drawing(kit, name, draw, root, probe_dir)
 
 
+def split_pair(kit, name, units, root, probe_dir):
+    """A PMOS row of the given units, whose dummies and idle fingers are on VDD."""
+    def draw(cell, cache_dir):
+        build_rows(cell, [Row("pmos", 1000, 1000, 2, tuple(units), ("G1", "G2", "VDD"),
+                              ("S", "D1", "D2", "VDD"))], "VDD", [], cache_dir)
+    return build_drawing(kit, name, draw, root, probe_dir)
+
+
+def half_dummy_units():
+    """Pair units whose end units each hold one dummy finger and one idle finger on S."""
+    units = [Unit(gate="VDD", strips=("VDD", "VDD", "S"))]
+    for role in "ABBA":
+        drain = "D1" if role == "A" else "D2"
+        units.append(Unit(gate="G1" if role == "A" else "G2", strips=("S", drain, "S")))
+    units.append(Unit(gate="VDD", strips=("S", "VDD", "VDD")))
+    return units
+
+
+def half_dummies_only():
+    """Two units, each a dummy finger outside and an idle finger inside."""
+    return [Unit(gate="VDD", strips=("VDD", "VDD", "S")),
+            Unit(gate="VDD", strips=("S", "VDD", "VDD"))]
+
+
 def ring(kit, name, kind, root, probe_dir):
     return build_primitive(GuardRing(kit, name, kind, 16000, 16000), root, probe_dir)
 
@@ -196,6 +220,74 @@ def gap(kit, source, target, kind, left_over=0, side="left", index=0):
         x = outer.cx - outer.cx % step
         box = Rect(x, outer.y1 - width - 100, x + step, outer.y1 - left_over)
     return cut(kit, source, target, box, tap_layer(kit))
+
+
+def gate_layers(kit):
+    return ("poly", "diff") if get_kit(kit).name == "sky130" else ("gatpoly", "activ")
+
+
+def finger_boxes(kit, layout, top, length):
+    kit = get_kit(kit)
+    poly_name, diff_name = gate_layers(kit)
+    poly = layer_region(layout, top, kit.gds_layer(poly_name))
+    diff = layer_region(layout, top, kit.gds_layer(diff_name))
+    boxes = [gate.bbox() for gate in (poly & diff).each() if gate.bbox().width() == length]
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+def gate_boxes(kit, path, length):
+    """Gates of one gate length (nm) in a cell, left to right."""
+    layout, top = flat(path)
+    return finger_boxes(kit, layout, top, length)
+
+
+def edit_finger(kit, source, target, index, length, change):
+    """Copy of source with change(poly, diffusion, gate) giving the new poly and diffusion regions.
+
+    The gate is the index-th of the gates of that length, left to right.
+    """
+    kit = get_kit(kit)
+    layout, top = flat(source)
+    gate = db.Region(finger_boxes(kit, layout, top, length)[index])
+    layers = [layout.find_layer(*kit.gds_layer(name)) for name in gate_layers(kit)]
+    regions = [db.Region(top.shapes(layer)) for layer in layers]
+    for layer, region in zip(layers, change(*regions, gate)):
+        top.shapes(layer).clear()
+        top.shapes(layer).insert(region.merged())
+    layout.write(str(target))
+    return target
+
+
+def drop_gate(kit, source, target, index, length):
+    """The poly finger of one gate removed."""
+    return edit_finger(kit, source, target, index, length,
+                       lambda poly, diff, gate: (poly - poly.interacting(gate), diff))
+
+
+def move_gate(kit, source, target, index, length, dx):
+    """The poly finger of one gate moved by dx nm."""
+    def change(poly, diff, gate):
+        finger = poly.interacting(gate)
+        return poly - finger + finger.moved(dx, 0), diff
+    return edit_finger(kit, source, target, index, length, change)
+
+
+def move_unit(kit, source, target, index, length, dx):
+    """The diffusion of one gate moved by dx nm with every poly finger on it."""
+    def change(poly, diff, gate):
+        unit = diff.interacting(gate)
+        fingers = poly.interacting(unit)
+        return poly - fingers + fingers.moved(dx, 0), diff - unit + unit.moved(dx, 0)
+    return edit_finger(kit, source, target, index, length, change)
+
+
+def shorten_gate(kit, source, target, index, length):
+    """The poly finger of one gate cut back to cross only the upper half of its diffusion."""
+    def change(poly, diff, gate):
+        box = gate.bbox()
+        below = db.Box(box.left - 100, box.bottom - 1000, box.right + 100, box.center().y)
+        return poly - db.Region(below), diff
+    return edit_finger(kit, source, target, index, length, change)
 
 
 def drop_layer(kit, source, target, layer_name):

@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # willow/blocks/__main__.py
-# Render the conveyor schematics into build/
+# Conveyor schematics and layouts into build/
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..kits import get_kit
 from .conveyor import BlockError, Conveyor, load_params
+from .layout import LAYOUT_KITS, build
 
 
 def main(argv=None):
@@ -16,11 +17,21 @@ def main(argv=None):
     parser.add_argument("--kit", action="append", required=True, help="sky130 or sg13g2; repeatable")
     parser.add_argument("--build", default="build")
     parser.add_argument("--params", help="parameter file in place of willow/sizing/params_KIT.toml")
+    parser.add_argument("--layout", action="store_true",
+                        help="draw ccii_top into build/KIT/gds for the kits that have its layout")
     args = parser.parse_args(argv)
     for kit_name in args.kit:
         kit = get_kit(kit_name)
         try:
-            conveyor = Conveyor(kit, load_params(kit, args.params) if args.params else None)
+            params = load_params(kit, args.params) if args.params else None
+            if args.layout:
+                if kit.name not in LAYOUT_KITS:
+                    print(f"willow: ccii_top has no layout on {kit.name} yet")
+                    continue
+                path, drawn = build(kit, Path(args.build) / kit.name, params)
+                print(f"willow: wrote {path}, {drawn.width / 1000:.1f} x {drawn.height / 1000:.1f} um")
+                continue
+            conveyor = Conveyor(kit, params)
         except BlockError as exc:
             raise SystemExit(f"willow: {exc}") from exc
         path = conveyor.write(Path(args.build) / kit.name / "spice")

@@ -28,8 +28,10 @@ TEMPLATES = jinja2.Environment(
     lstrip_blocks=True,
 )
 
-# Ring outer size around a single guarded device: the device plus this on each side
-RING_MARGIN = 3000
+# Ring outer size around a single guarded device: the device plus this on each
+# side; the kit generators draw L across the row and W along the gate, so the
+# ring's width follows L and its height W
+RING_MARGIN = 4000
 
 
 class BlockError(ValueError):
@@ -53,8 +55,8 @@ def load_params(kit, path=None):
 def guarded(kit, name, kind, w, l):
     """One device in the tap ring of its well, sized with a margin on each side."""
     grid = kit.grid
-    width = -(-(w + 2 * RING_MARGIN) // grid) * grid
-    height = -(-(l + 2 * RING_MARGIN) // grid) * grid
+    width = -(-(l + 2 * RING_MARGIN) // grid) * grid
+    height = -(-(w + 2 * RING_MARGIN) // grid) * grid
     ring = "n" if kind == "pmos" else "p"
     return GuardRing(kit, name, ring, max(width, 10000), max(height, 10000), w, l)
 
@@ -67,12 +69,13 @@ def build(role, kit, spec):
         return Mirror(kit, name, spec["polarity"], spec["w"], spec["l"], spec["ratio"], spec["units"],
                       degenerated=spec.get("degenerated", False))
     if kind == "pair":
-        return DiffPair(kit, name, spec["w"], spec["l"], spec["units"], spec["polarity"])
+        return DiffPair(kit, name, spec["w"], spec["l"], spec["units"], spec["polarity"],
+                        spec.get("rows", 1), spec.get("shield", False))
     if kind == "device":
         return guarded(kit, name, spec["kind"], spec["w"], spec["l"])
     if kind == "shifter":
         return LevelShifter(kit, name, spec["w"], spec["l"], spec["units"], spec["current_ua"],
-                            spec["sink_w"], spec["sink_l"])
+                            spec["sink_w"], spec["sink_l"], spec.get("rows", 1))
     if kind == "cascode":
         return CascodeMirror(kit, name, spec["polarity"], spec["w"], spec["l"], spec["ratio"],
                              spec["units"], spec["cascode_l"])

@@ -28,6 +28,8 @@ def jobs_for_catalog(kits, build):
         for primitive in catalog.cells(kit):
             for rule in catalog.rules_for(primitive):
                 jobs.append((rule, kit.name, Path(build) / kit.name / "gds" / f"{primitive.name}.gds"))
+        for block, rule in catalog.block_rules(kit):
+            jobs.append((rule, kit.name, Path(build) / kit.name / "gds" / f"{block}.gds"))
     return jobs
 
 

@@ -7,7 +7,9 @@ from ..kits import get_kit
 from .operating_point import nodeset_lines
 
 
-def deck(kit, params):
+def deck(kit, params, flat=None):
+    """flat names the nodeset nets as the extracted netlist does (the kit's own
+    choice unless given), so that a test can run the deck on the schematic."""
     kit = get_kit(kit)
     lines = [
         f"* offset bench, {kit.name}: Vx - Vy at Vy = VDD/2 with 5 kohm from X to mid-supply, and Iz/Ix at 1 kHz",
@@ -38,7 +40,7 @@ def deck(kit, params):
         "* source stepping only where it fails, never gmin stepping, whose search",
         "* met the overflow in run full-1224e.",
         ".nodeset v(x)={vdd/2}",
-        *nodeset_lines(kit.name),
+        *nodeset_lines(kit.name, flat=flat),
         ".option gminsteps=0",
         "",
         "* One search serves both figures: the AC analysis keeps the operating",

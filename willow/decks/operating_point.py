@@ -11,6 +11,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..blocks.conveyor import Conveyor
+from ..blocks.layout import LAYOUT_KITS
+from ..kits import get_kit
 from ..corners import get_corner
 from ..simulate import SimulationError, run_ngspice
 from ..study.netlist import NetlistError, instance_parts, subcircuits
@@ -98,9 +100,22 @@ def nodeset_terms(vdd, nodes):
     return terms
 
 
-def nodeset_lines(kit, netlist=None, path=None, per_line=4, instance=INSTANCE):
+def flat_name(name):
+    """A net below the conveyor instance as the extracted netlist names it (xdut.xcore_hz)."""
+    instance, _, rest = name.partition(".")
+    return f"{instance}.{rest.replace('.', '_')}" if rest else name
+
+
+def nodeset_lines(kit, netlist=None, path=None, per_line=4, instance=INSTANCE, flat=None):
     """The .nodeset card of the kit's conveyor nets, checked against the netlist,
-    for a conveyor instance of that name (the values file names them under xdut)."""
+    for a conveyor instance of that name (the values file names them under xdut).
+
+    A kit whose benches run on the extracted netlist gets the flat names of
+    that netlist, unless flat says otherwise; ngspice refuses a nodeset whose
+    value is an expression on a net that the netlist lacks.
+    """
+    if flat is None:
+        flat = get_kit(kit).name in LAYOUT_KITS
     vdd, nodes = load_values(kit, path)
     nets = own_nets(netlist if netlist is not None else Conveyor(kit).spice())
     unknown = sorted(set(nodes) - nets)
@@ -111,6 +126,9 @@ def nodeset_lines(kit, netlist=None, path=None, per_line=4, instance=INSTANCE):
         raise OperatingPointError(f"{instance!r} is not the name of a subcircuit instance")
     prefix = f"{INSTANCE}."
     nodes = {instance.lower() + name[len(INSTANCE):]: value for name, value in nodes.items() if name.startswith(prefix)}
+    if flat:
+        # nets inside a primitive carry no label, so the extraction names them anew
+        nodes = {flat_name(name): value for name, value in nodes.items() if name.count(".") <= 2}
     terms = nodeset_terms(vdd, nodes)
     rows = [" ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
     return [f".nodeset {rows[0]}"] + [f"+ {row}" for row in rows[1:]]

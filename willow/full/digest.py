@@ -169,6 +169,23 @@ def corner_list(config, kit):
     return corners
 
 
+def extracted_netlist(config_path, cell, root=ROOT):
+    """The netlist that signoff extracts from the built layout of a cell, wiring included."""
+    import subprocess
+    layout = Path(root) / "build" / "extracted" / f"{cell}.spice"
+    layout.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["signoff", "extract", str(config_path), cell], cwd=root,
+                                capture_output=True, text=True, timeout=900)
+    except FileNotFoundError as exc:
+        raise FullError("signoff is not on PATH, so the layout's netlist cannot be extracted") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise FullError(f"signoff extract of {cell} timed out") from exc
+    if result.returncode != 0 or not layout.is_file():
+        raise FullError(f"signoff extract of {cell} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return layout.read_text()
+
+
 def inputs(config_path, root=ROOT, pdk_root=None):
     """Label -> SHA-256 of every input of a configuration's run."""
     root = Path(root)
@@ -181,12 +198,14 @@ def inputs(config_path, root=ROOT, pdk_root=None):
         found[f"config:{name}"] = sha256((root / name).read_bytes())
 
     library = config["library"]
-    if library.get("layout"):
-        raise FullError(f"{config_path}: the layout's extracted netlist is not part of the digest yet")
     schematic = root / library.get("schematic", "")
     if not library.get("schematic") or not schematic.is_file():
         raise FullError(f"{config_path}: no schematic netlist {library.get('schematic')!r}; build it first")
     found[f"netlist:{library['schematic']}"] = sha256(without_comments(schematic.read_text()).encode())
+    if library.get("layout"):
+        for cell in library.get("cells", []):
+            text = extracted_netlist(config_path, cell, root)
+            found[f"extracted:{cell}"] = sha256(without_comments(text).encode())
 
     modules = []
     for bench in config["bench"]:

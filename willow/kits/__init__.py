@@ -206,7 +206,8 @@ SG13G2 = Kit(
     },
     layers={
         "m1": "metal1", "via1": "via1", "m2": "metal2", "via2": "via2", "m3": "metal3",
-        "via3": "via3", "m4": "metal4", "via4": "via4", "m5": "metal5", "tm1": "metal6",
+        "via3": "via3", "m4": "metal4", "via4": "via4", "m5": "metal5", "via5": "via5",
+        "tm1": "metal6",
         "ptap": "psubdiff", "ptap_contact": "psubdiffcont",
         "ntap": "nsubdiff", "ntap_contact": "nsubdiffcont",
         "nwell": "nwell",
@@ -216,6 +217,8 @@ SG13G2 = Kit(
         "m1_space": 180,
         "via1_size": 200, "via1_m1_pad": 390, "via1_m2_pad": 390,
         "via2_size": 200, "via2_m2_pad": 390, "via2_m3_pad": 390,
+        # cut spacing inside a via array (V1.b to V4.b)
+        "via_cut_space": 220,
         "track_width": 400, "track_space": 400,
         "column_width": 440, "column_space": 400,
         "stub_width": 260,
@@ -230,6 +233,8 @@ SG13G2 = Kit(
         # MiM arrays: TopMetal1 width and spacing set the tracks and the dummy ring gap
         "mim_track_width": 1640, "mim_top_space": 1640, "mim_cap_space": 600,
         "mim_ring_gap": 1640,
+        # TopVia1: 0.42 um cuts, Metal5 over them by 0.1 um
+        "via5_size": 620, "via5_m5_pad": 620, "via5_tm1_pad": 1640,
     },
     spice_unit="u",
     gds={

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from .geometry import Rect, centered
 from .probe import probe
-from .rings import guard, guard_margin
+from .rings import guard, guard_margin, tap_stack
 
 
 @dataclass(frozen=True)
@@ -75,7 +75,7 @@ def build_row(cell, kind, w, l, nf, units, top_nets, bottom_nets, rail, ports, c
 
 
 def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=None,
-               origin=(0, 0), name_prefix="m"):
+               origin=(0, 0), name_prefix="m", taps_between=False):
     """Draw rows bottom to top inside one guard ring.
 
     Gates go up to each row's top tracks and strips down to its bottom tracks.
@@ -83,7 +83,9 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
     metal3 column at the left end. The rail's tracks tie to the guard's tap ring
     on both sides. The guard is the tap ring of the devices' well unless
     guard_kind says otherwise; outer_size (width, height) forces its outer size.
-    Devices are named name_prefix plus a running number.
+    Devices are named name_prefix plus a running number. With taps_between a
+    tap strip of the guard's kind crosses the guard between every two rows, so
+    that a tall stack of rows keeps its devices near a tie (SG13G2 LU.b).
     """
     kit = cell.kit
     rules = kit.rules
@@ -120,11 +122,19 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
     count = 0
     row_y0 = 0
     top_edge = 0
+    strips = []
+    strip_gap = rules["tap_width"] + 2 * rules["ring_to_device"]
     for index, (row, shape) in enumerate(zip(rows, shapes)):
         strip_y0 = min(t.y0 for t in shape.terminals)
         below = strip_y0 - clear - (len(row.bottom_nets) - 1) * track - rules["track_width"]
         if index > 0:
-            row_y0 = top_edge + rules["track_space"] - below
+            gap = rules["track_space"]
+            if taps_between:
+                middle = top_edge + strip_gap // 2
+                middle -= middle % kit.grid
+                strips.append(middle)
+                gap = strip_gap
+            row_y0 = top_edge + gap - below
         pitch = shape.width + rules["device_gap"]
         placed = []
         for position, unit in enumerate(row.units):
@@ -199,6 +209,12 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
     if (polarity == "p") != (guard_kind == "n"):
         raise ValueError(f"{cell.name}: a {polarity}-channel row cannot sit in a {guard_kind} guard")
     tie, others = guard(view, outer, guard_kind)
+    for middle in strips:
+        band = Rect(outer.x0, middle - rules["tap_width"] // 2, outer.x1, middle + rules["tap_width"] // 2)
+        for layer, width in tap_stack(kit, "p" if guard_kind == "p" else "n"):
+            inset = (rules["tap_width"] - width) // 2
+            inset -= inset % kit.grid
+            view.paint(layer, Rect(band.x0 + inset, band.y0 + inset, band.x1 - inset, band.y1 - inset))
     side = rules["tap_width"] // 2
     for rail_track in tracks.get(rail, []):
         view.paint("m2", Rect(tie.x0, rail_track.y0, tie.x1, rail_track.y1))
@@ -219,5 +235,11 @@ def build_rows(cell, rows, rail, ports, cache_dir, guard_kind=None, outer_size=N
         view.port(net, "m2", centered(span_x1 - 600, t.cy, 400, rules["track_width"]))
 
     moved = {net: [r.moved(dx, dy) for r in rects] for net, rects in tracks.items()}
+    # the cell keeps every track by net, so that a block can reach each of them
+    owner = cell.cell if isinstance(cell, Translated) else cell
+    if not hasattr(owner, "tracks"):
+        owner.tracks = {}
+    for net, rects in moved.items():
+        owner.tracks.setdefault(net, []).extend(rects)
     rings = {net: box.moved(dx, dy) for net, box in others}
     return Placed(outer=outer.moved(dx, dy), tracks=moved, tie=tie.moved(dx, dy), rings=rings)

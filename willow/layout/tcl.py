@@ -61,6 +61,21 @@ class MagicCell:
         self.paint("m5", centered(cx, cy, rules["via4_m5_pad"], rules["via4_m5_pad"]))
         self.paint("via4", centered(cx, cy, rules["via4_size"], rules["via4_size"]))
 
+    def via_array(self, level, cx, cy, columns, rows=1):
+        """columns x rows cuts of via LEVEL centred on (cx, cy), with their metal pads."""
+        rules = self.kit.rules
+        size, space = rules[f"via{level}_size"], rules["via_cut_space"]
+        cut = size - 10
+        width = 10 + columns * cut + (columns - 1) * space
+        height = 10 + rows * cut + (rows - 1) * space
+        lower, upper = f"m{level}", f"m{level + 1}"
+        margin_lower = (rules[f"via{level}_{lower}_pad"] - size) // 2
+        margin_upper = (rules[f"via{level}_{upper}_pad"] - size) // 2
+        box = centered(cx, cy, width, height)
+        self.paint(lower, box.grown(margin_lower))
+        self.paint(upper, box.grown(margin_upper))
+        self.paint(f"via{level}", box)
+
     def device(self, kind, name, x, y, **params):
         """Place a kit generator cell with its bounding box's lower left at (x, y)."""
         device = self.kit.device(kind)

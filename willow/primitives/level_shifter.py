@@ -28,7 +28,7 @@ class LevelShifter(Primitive):
     """
     template = "level_shifter.spice.j2"
 
-    def __init__(self, kit, name, w, l, units, current_ua, sink_w, sink_l):
+    def __init__(self, kit, name, w, l, units, current_ua, sink_w, sink_l, rows=1):
         super().__init__(kit, name)
         self.kind = "nmos"
         self.check_device(self.kind, w, l)
@@ -38,10 +38,15 @@ class LevelShifter(Primitive):
             raise PrimitiveError(f"{name}: each follower needs an even unit count, not {units}")
         if not isinstance(current_ua, (int, float)) or current_ua <= 0:
             raise PrimitiveError(f"{name}: the follower current must be positive")
-        self.w, self.l, self.units = w, l, units
+        self.check_count(name, "rows", rows)
+        if (units // 2) % rows:
+            raise PrimitiveError(f"{name}: {units} units per follower do not split into {rows} ABBA rows")
+        self.w, self.l, self.units, self.rows = w, l, units, rows
         self.sink_w, self.sink_l = sink_w, sink_l
         self.current_ua = current_ua
         self.pockets = self.kit.has_dnwell
+        if self.pockets and rows != 1:
+            raise PrimitiveError(f"{name}: follower pockets hold one row each, so rows must be 1")
         self.shift = None
 
     def ports(self):
@@ -56,8 +61,9 @@ class LevelShifter(Primitive):
         return [1, 2, 2, 1]
 
     def follower_roles(self):
-        """Substrate row: dummy, A B B A repeated, dummy."""
-        return ["dummy"] + list("ABBA" * (self.units // 2)) + ["dummy"]
+        """Substrate rows, one after the other: dummy, A B B A repeated, dummy."""
+        row = ["dummy"] + list("ABBA" * (self.units // 2 // self.rows)) + ["dummy"]
+        return row * self.rows
 
     def sink_roles(self):
         return ["dummy"] + list(SINK_PATTERN) + ["dummy"]
@@ -135,8 +141,10 @@ class LevelShifter(Primitive):
             else:
                 drain = {"A": "OUT1", "B": "OUT2", "R": "IBN"}[role]
                 units.append(Unit(gate="IBN", strips=("VSS", drain, "VSS")))
+        # a rail track between the two outputs keeps the shifted gates from coupling
+        bottom = ("OUT1", "VSS", "OUT2", "IBN") if not self.pockets else ("VSS", "OUT1", "OUT2", "IBN")
         return Row(self.kind, self.sink_w, self.sink_l, FINGERS, tuple(units),
-                   top_nets=("IBN", "VSS"), bottom_nets=("VSS", "OUT1", "OUT2", "IBN"))
+                   top_nets=("IBN", "VSS"), bottom_nets=bottom)
 
     def draw(self, cell, cache_dir):
         if self.pockets:
@@ -152,9 +160,12 @@ class LevelShifter(Primitive):
             else:
                 side = 1 if role == "A" else 2
                 units.append(Unit(gate=f"IN{side}", strips=(f"OUT{side}", "VDD", f"OUT{side}")))
-        followers = Row(self.kind, self.w, self.l, FINGERS, tuple(units),
-                        top_nets=("IN1", "IN2", "VSS"), bottom_nets=("OUT1", "OUT2", "VDD", "VSS"))
-        build_rows(cell, [self.sink_row(), followers], "VSS", self.ports(), cache_dir)
+        size = len(units) // self.rows
+        followers = [Row(self.kind, self.w, self.l, FINGERS, tuple(units[k:k + size]),
+                         top_nets=("IN1", "VSS", "IN2"), bottom_nets=("OUT1", "VDD", "OUT2", "VSS"))
+                     for k in range(0, len(units), size)]
+        build_rows(cell, [self.sink_row()] + followers, "VSS", self.ports(), cache_dir,
+                   taps_between=self.rows > 1)
 
     def pocket_row(self, side):
         out, gate = f"OUT{side}", f"IN{side}"

@@ -144,7 +144,8 @@ class ResistorArray(Primitive):
         tops = layout.top_cells()
         if len(tops) != 1:
             raise PrimitiveError(f"{self.name}: {path} has {len(tops)} top cells")
-        top = tops[0]
+        # in a block's GDS the array is a subcell of its own name
+        top = layout.cell(self.name) if layout.has_cell(self.name) else tops[0]
         unit_area = kdb.Region()
         for name in ("psd", "gatpoly"):
             index = layout.find_layer(*self.kit.gds_layer(name))

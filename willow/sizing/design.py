@@ -73,6 +73,22 @@ def width(kit, kind, l, gm_id, current_a, fingers):
     return w
 
 
+def long_bias(kit, kind, w, l, model_l, fingers, process, temp, current_a, vds):
+    """sweep.bias of a device, taken at length model_l and equal width where model_l is given.
+
+    Above about 5 um of L the gate current of a narrow SG13G2 finger at the top of
+    a table's sweep exceeds a percent of its drain current, which the tables
+    refuse. Such a device is taken as a long-channel one, whose current at a
+    given bias falls as 1/L, so it carries current_a * l / model_l at model_l.
+    """
+    if not model_l or model_l == l:
+        return sweep.bias(kit, kind, w, l, fingers, process, temp, current_a, vds)
+    found = sweep.bias(kit, kind, w, model_l, fingers, process, temp, current_a * l / model_l, vds)
+    found["gm"] *= model_l / l
+    found["gds"] *= model_l / l
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Passives
 # ------------------------------------------------------------------------------
@@ -155,10 +171,28 @@ def size(kit, choices):
     """Parameter-file contents (cells, reference, prediction, overlap) from the design choices."""
     try:
         params = sized(get_kit(kit), choices)
+        model_l = choices["devices"]["follower"].get("model_l")
     except KeyError as exc:
         raise DesignError(f"design choices lack {exc}") from exc
-    params["overlap"] = overlap(kit, params)
+    params["overlap"] = overlap(kit, params, model_l)
+    arrange(params["cells"], choices.get("layout", {}))
     return params
+
+
+def arrange(cells, layout):
+    """Rows of the long arrays and shielded pairs, which the layout draws and the
+    schematic repeats as dummies; none without a [layout] table."""
+    rows, shielded = layout.get("rows", {}), layout.get("shield", [])
+    if not isinstance(rows, dict) or not isinstance(shielded, list):
+        raise DesignError("[layout] takes rows = {role = count} and shield = [role, ...]")
+    for role, count in rows.items():
+        if role not in cells or not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise DesignError(f"[layout] rows: {role} = {count!r} is no row count of a sized cell")
+        cells[role]["rows"] = count
+    for role in shielded:
+        if role not in cells or cells[role]["type"] != "pair":
+            raise DesignError(f"[layout] shield: {role!r} is no sized pair")
+        cells[role]["shield"] = True
 
 
 # the crossings of the sizing study: name, process, temperature, supply
@@ -167,7 +201,7 @@ CROSSINGS = (("tt", "tt", 27, 1.2), ("ss", "ss", -40, 1.1), ("sf", "sf", -40, 1.
              ("fs_1v1", "fs", 125, 1.1), ("fs_1v32", "fs", 125, 1.32))
 
 
-def overlap(kit, params):
+def overlap(kit, params, model_l=None):
     """Margin (V) of the two pairs' overlap, VDD - VGSf - VSGp - Vdsat,tail - Vdsat,sink, at each crossing.
 
     Every device is taken at its design current; the reference's own spread
@@ -180,8 +214,8 @@ def overlap(kit, params):
     shifter, pair, tail, sink = cells["shifter"], cells["pair"], cells["tail"], cells["sink"]
     margins = {}
     for name, process, temp, vdd in CROSSINGS:
-        follower = sweep.bias(kit, "nmos", shifter["w"], shifter["l"], FINGERS * shifter["units"], process, temp,
-                              shifter["current_ua"] * 1e-6, SIZING_VDS)
+        follower = long_bias(kit, "nmos", shifter["w"], shifter["l"], model_l, FINGERS * shifter["units"], process,
+                             temp, shifter["current_ua"] * 1e-6, SIZING_VDS)
         try:
             device = sweep.bias(kit, "pmos", pair["w"], pair["l"], FINGERS * pair["units"], process, temp,
                                 tail["units"] * unit / 2, SIZING_VDS)
@@ -245,7 +279,15 @@ def sized(kit, choices):
     cells["tail"] = {"type": "pair", "polarity": "p", "w": wp, "l": p["l"], "units": tail}
     follower = devices["follower"]
     follower_current = feed * unit
-    wf = width(kit, "nmos", follower["l"], follower["gm_id"], follower_current, FINGERS * follower["units"])
+    model_l = follower.get("model_l")
+    if model_l is not None and not (isinstance(model_l, int) and 0 < model_l <= follower["l"]):
+        raise DesignError(f"follower model_l = {model_l!r} is not a length in nm up to its l = {follower['l']}")
+    if model_l:
+        # the same gm/Id as a device of length model_l carrying current * l / model_l
+        wf = width(kit, "nmos", model_l, follower["gm_id"], follower_current * follower["l"] / model_l,
+                   FINGERS * follower["units"])
+    else:
+        wf = width(kit, "nmos", follower["l"], follower["gm_id"], follower_current, FINGERS * follower["units"])
     cells["shifter"] = {"type": "shifter", "w": wf, "l": follower["l"], "units": follower["units"],
                         "current_ua": round(follower_current * 1e6, 6), "sink_w": wn, "sink_l": n["l"]}
 
@@ -277,8 +319,8 @@ def sized(kit, choices):
     # predictions at tt, 27 C
     gm_pair = sweep.bias(kit, "pmos", wpair, pair["l"], FINGERS * pair["units"], "tt", 27, tail * unit / 2,
                          SIZING_VDS)["gm"]
-    follower_bias = sweep.bias(kit, "nmos", wf, follower["l"], FINGERS * follower["units"], "tt", 27,
-                               follower_current, SIZING_VDS)
+    follower_bias = long_bias(kit, "nmos", wf, follower["l"], model_l, FINGERS * follower["units"], "tt", 27,
+                              follower_current, SIZING_VDS)
     supply_units = (ref_units * 2 + 2 * feed + 0.5 + 2 * tail + 2 * currents["top"] + 2 * currents["out"])
     prediction = {
         "gm_pair_us": round(gm_pair * 1e6, 3),
