@@ -183,7 +183,57 @@ sign-off forms report.
      - The locked full rows offset and iz_ix_gain_mismatch name all seven corners.
      - tests/test_full.py (test_full_sampled_rows_cover_every_corner states the seven corners of both rows, and test_sampled_row_without_corners_runs_at_tt_alone the rule that a sampled row without corners runs at tt). Run full-1224f holds 1,680 samples of each row per kit, 40 at each of 42 points, with no run lost. Making every sample run needed a new operating point search in the offset bench (section 3 of the sign-off forms report), tested by tests/test_offset_bench.py on the six SKY130 samples that earlier runs lost or settled wrongly.
 
-4. Coverage so far
+4. Findings of the SG13G2 layout
+================================
+
+The SG13G2 conveyor and its reference are now laid out whole (Willow ccii_top layout report), and
+both SG13G2 conveyor configurations run every bench on the extracted netlist. The table below
+covers the findings that this work answers, with their numbers and severities as given in the
+Design review of the architecture. The runs named are short run short-1225b and full run
+full-1225b on the extracted netlist, full run full-1225s on the schematic of the same sizes, and
+study run study-1225b-sg13g2.
+
+.. list-table:: Findings answered by the SG13G2 layout
+   :header-rows: 1
+   :widths: 4 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Steering raises the offset and halves the loop gain at VDD/2, and the floor followers, which hold the shifted gates at VDD/2 at the fast, hot corners, had no area rule.
+     - serious
+     - The folded branch keeps its current while a steering branch acts, offset terms are budgeted at the lowest Gm, and the floor followers get 20 um2 and common-centroid placement (sections 2.3 and 2.7).
+     - On SG13G2 the floor followers are 8 fingers of 1.4 um by 2 um (22.4 um2) in an ABBA row with end dummies, which the own pair_dummies check passes on ccii_top in ``make test``. The layout keeps a 30 um slot beside the shifted pair for a steering branch; SG13G2 has none yet, and the SKY130 steering work is open under ``ccii_sky130:spec``.
+   * - 16
+     - A follower change that adds shift at 125 C adds 0.6 to 0.7 of it at -40 C, and the SG13G2 peaking margin is used up by about 12 fF at HZ.
+     - serious
+     - Size the followers against the top of the range at 125 C and the middle at ss, -40 C, 1.1 V together, and settle the input stage with an allowance from a first extraction.
+     - Sizing study section 10 records the attempts with the extracted allowance (45 fF at HZ, 360 fF at X). y_range_high is met on the extracted netlist; Iz/Ix peaking and the Vx/Vy bandwidth at ss, 125 C, 1.1 V are not, and stand in signoff/pending with their extracted figures (``ccii_sg13g2:spec:iz_ix_peaking*``, ``ccii_sg13g2:spec:vx_vy_bandwidth*``).
+   * - 17
+     - The CI budget did not close; the extracted netlist keeps the schematic's net names only where the layout labels them.
+     - serious
+     - The layout labels every net that carries a nodeset (section 5.6).
+     - tests/test_block_layout.py (test_every_nodeset_net_is_labelled) holds every nodeset net of the SG13G2 decks to a label of the layout, and the decks name the flat nets of the extracted netlist. The extracted short form's time is in section 5 of the Willow conveyor sign-off forms report.
+   * - 20
+     - The nulling-resistor fault had no catching point in CI.
+     - serious
+     - The [[fault]] entries stand in both forms.
+     - Both SG13G2 configurations hold the layout fault rc_shorted_layout (LVS), and the short form runs its spec half (vx_vy_peaking at ff_cold, 1.155 dB against 0.804 dB) and the level-shifter fault (offset at ff_hot, -14.49 mV against -9.17 mV) on every landing. In the full form the two spec halves run with --release only, because signoff's clean run of a spec fault repeats the whole table on one core.
+   * - 25
+     - iz_ix_peaking no longer shows the unloaded loop.
+     - serious
+     - An own check holds the unloaded loop's phase margin to 52 degrees at every point.
+     - ``python3 -m willow.study.loop`` with tests/test_loop.py, compared with a hand model at tt. On SG13G2 it keeps 57 to 63 degrees on the schematic and 45 to 51 degrees on the extracted layout, whose test is a listed miss; the SKY130 schematic keeps 42.5 to 73 degrees, also a listed miss.
+   * - 28
+     - The Iz/Ix gain has about 1.8 % sigma from X-to-Z mismatch.
+     - serious
+     - Output devices sized for the row, or matched degeneration of both branches (section 2.7).
+     - Sizing study section 10: on SG13G2 every area or overdrive change that lowered the sigma broke Iz/Ix peaking, and degeneration cuts gm_out by the same factor, so the row stays missed at its cold points (``ccii_sg13g2:spec:iz_ix_gain_mismatch*``) and met at the short form's hot points.
+
+5. Coverage so far
 ==================
 
 The library holds all seven primitives on both kits, and the conveyor, its
@@ -192,5 +242,7 @@ is covered in CI. Since this issue CI also runs the short form of both
 conveyor tables and the two checks of findings 18 and 22, so the conveyor's
 rows are judged at every landing. Since run full-1224f the full table holds
 both sampled rows at every corner. The other findings and both second-review
-cases are covered by the tests and study tables named above. Every conveyor
-row is judged on the schematic only, because the conveyor has no layout yet.
+cases are covered by the tests and study tables named above. The SG13G2
+conveyor rows are judged on the extracted layout since this work; the SKY130
+rows are still judged on the schematic only, because its layout does not exist
+yet.

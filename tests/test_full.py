@@ -599,3 +599,14 @@ def test_command_line_fails_on_a_garbled_record(tmp_path, capsys):
     (tmp_path / "ccii_sky130.json").write_text("{")
     assert full.main(["digest", "--kit", "sky130", "--records", str(tmp_path)]) == 1
     assert "not readable JSON" in capsys.readouterr().err
+
+
+def test_canonical_netlist_ignores_node_numbering_and_order():
+    first = ("* extracted\n.subckt ccii_top VDD VSS Y X Z\nX1 X bn__label0xt1 VSS VSS nmos w=1u\n"
+             "Rw2 bn__label0xt1 bn 3.5\n.ends ccii_top\n")
+    second = ("* extracted again\n.subckt ccii_top VDD VSS Y X Z\nRw7 bn__label0xt8 bn 3.5\n"
+              "X4 X bn__label0xt8 VSS VSS nmos w=1u\n.ends ccii_top\n")
+    assert digest.canonical_netlist(first) == digest.canonical_netlist(second)
+    # a changed wire, device size or net does count
+    for changed in (second.replace("3.5", "3.6"), second.replace("w=1u", "w=2u"), second.replace("X4 X", "X4 Z")):
+        assert digest.canonical_netlist(changed) != digest.canonical_netlist(first)

@@ -3,6 +3,7 @@
 # Reference start-up on slow and fast supply ramps
 # ------------------------------------------------------------------------------
 
+from ..blocks.layout import LAYOUT_KITS
 from ..kits import get_kit
 from .reference import reference_values, replica_lines
 
@@ -42,6 +43,15 @@ def ramp_run(name, ramp_time, longest_step):
     ]
 
 
+def integration_lines(kit):
+    """Gear integration for the laid-out kits: on the extracted SG13G2 netlist the
+    slow ramp at fs, -40 C, 1.1 V stopped at 0.39 ms with a time step too small
+    (run full-1225b), and ran through with it."""
+    if kit.name not in LAYOUT_KITS:
+        return []
+    return ["", "* gear integration carries the extracted netlist through the slow ramp", ".option method=gear"]
+
+
 def deck(kit, params):
     kit = get_kit(kit)
     design, _ = reference_values(params)
@@ -61,6 +71,7 @@ def deck(kit, params):
         "",
         "* operating point on the conducting state; net names of bias_ref",
         ".nodeset v(xdut.bp)={vdd-0.5} v(xdut.bn)=0.5",
+        *integration_lines(kit),
         "",
         *replica_lines(kit, params, "xdut.xref.rs", "copy"),
         "",

@@ -169,6 +169,23 @@ def corner_list(config, kit):
     return corners
 
 
+def canonical_netlist(text):
+    """An extracted netlist with its element names and the numbering of each net's
+    resistor nodes (NET__suffix) taken out, lines sorted: Magic numbers those nodes
+    anew in every run, while the devices, values and nets stay the same."""
+    lines = []
+    for line in without_comments(text).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("."):
+            lines.append(" ".join(words))
+            continue
+        nets = [word if "=" in word else word.split("__")[0] for word in words[1:]]
+        lines.append(" ".join([words[0][0].upper()] + nets))
+    return "\n".join(sorted(lines)) + "\n"
+
+
 def extracted_netlist(config_path, cell, root=ROOT):
     """The netlist that signoff extracts from the built layout of a cell, wiring included."""
     import subprocess
@@ -205,7 +222,7 @@ def inputs(config_path, root=ROOT, pdk_root=None):
     if library.get("layout"):
         for cell in library.get("cells", []):
             text = extracted_netlist(config_path, cell, root)
-            found[f"extracted:{cell}"] = sha256(without_comments(text).encode())
+            found[f"extracted:{cell}"] = sha256(canonical_netlist(text).encode())
 
     modules = []
     for bench in config["bench"]:

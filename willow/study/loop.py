@@ -16,6 +16,7 @@ from ..corners import CornerError
 from ..decks.operating_point import OperatingPointError, load_values, nodeset_terms, own_nets
 from ..kits import KitError, get_kit
 from ..simulate import SimulationError, run_ngspice
+from .measure import MeasureError, read_columns
 from .netlist import NetlistError, instance_parts, subcircuits
 from .run import CROSSINGS, StudyError, crossing_corners, folder_name
 
@@ -216,25 +217,10 @@ def deck(kit, netlist, nodeset, devices=(), follower=None):
 
 def read_rows(path, count):
     """Rows of a wrdata file with one scale column: the scale, then count values."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path.name}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise LoopError(f"{path.name} line {number}: not a number in {line.strip()!r}") from None
-        if len(values) != count + 1:
-            raise LoopError(f"{path.name} line {number}: {len(values) - 1} values, not {count}")
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path.name} line {number}: a value is not finite")
-        rows.append(values)
-    if not rows:
-        raise LoopError(f"{path.name}: no data rows")
-    return rows
+    try:
+        return read_columns(path, count)
+    except MeasureError as exc:
+        raise LoopError(str(exc)) from None
 
 
 def complex_rows(path, count):
