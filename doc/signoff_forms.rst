@@ -10,9 +10,10 @@ study-1224c, the points near a limit, the points where the nulling-resistor
 fault was caught and the worst points of run full-1224a that those missed.
 Every row of the short form names its corners, so a corner added for one
 row's worst point runs that row alone. Both forms include one file of cells
-and benches per kit, so every bench is written once, and until the conveyor
-layout exists both judge the schematic. Two own checks tie the short form to
-the last recorded full run.
+and benches per kit, so every bench is written once. Both SG13G2 forms judge
+the extracted netlist of the ccii_top layout, and both SKY130 forms the
+schematic until its layout exists. Two own checks tie the short form to the
+last recorded full run.
 
 1. Configurations
 =================

@@ -61,9 +61,10 @@ def test_sampled_row_compares_the_same_bound(tmp_path):
     assert row.cost == pytest.approx(3 / 24)
 
 
-def test_a_row_missing_from_a_run_fails(tmp_path):
-    with pytest.raises(FullError, match="rx"):
-        costs(tmp_path, base_rows(), [row for row in base_rows() if row[0] != "rx"])
+def test_a_row_missing_from_a_run(tmp_path):
+    # a row whose extracted runs all ended in an error counts as missed; the schematic must have it
+    row = costs(tmp_path, base_rows(), [row for row in base_rows() if row[0] != "rx"])["rx"]
+    assert row.extracted is None and not row.met
     with pytest.raises(FullError, match="rx"):
         costs(tmp_path, [row for row in base_rows() if row[0] != "rx"], base_rows())
 

@@ -235,12 +235,19 @@ def test_missing_values_file_fails(tables):
      "names no corner"),
     ("row,where,value,unit,netlist\nbandwidth,tt cload=1p,6,MHz,schematic\ngain,tt,1,,schematic\n",
      "sets cload"),
-    ("row,where,value,unit,netlist\nbandwidth,tt temp=27 vdd=1.2,6,MHz,schematic\n", "no value of binding row gain"),
 ])
 def test_garbled_values_file_fails(tables, text, message):
     (tables / "values.csv").write_text(text)
     with pytest.raises(FullError, match=message):
         coverage.check_kit(tables / "full.toml", tables / "short.toml", tables / "values.csv")
+
+
+def test_a_row_without_values_is_a_gap(tables):
+    # a row whose runs all ended in an error has no line; the gap fails unless pending lists it
+    (tables / "values.csv").write_text("row,where,value,unit,netlist\nbandwidth,tt temp=27 vdd=1.2,6,MHz,schematic\n")
+    found = coverage.check_kit(tables / "full.toml", tables / "short.toml", tables / "values.csv")
+    assert ("gain", None) in [(row, point) for row, point, _, _ in found]
+    assert [why for row, _, _, why in found if row == "gain"] == ["the full run has no value of the row"]
 
 
 def test_sample_places_are_read(tables):

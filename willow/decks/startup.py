@@ -18,6 +18,8 @@ RAMP_POINTS = 10
 # 0.26 % low and 1 us 0.09 % low against 0.1 us steps (SKY130 schematic, tt,
 # -40 C, 1.32 V); finding 6 of the design review keeps 1 us as the floor.
 SLOW_STEP = 10e-6
+# the extracted SG13G2 netlist needs a shorter longest step on the slow ramp
+LAYOUT_SLOW_STEP = 2e-6
 FAST_STEP = 1e-6
 
 
@@ -44,9 +46,12 @@ def ramp_run(name, ramp_time, longest_step):
 
 
 def integration_lines(kit):
-    """Gear integration for the laid-out kits: on the extracted SG13G2 netlist the
-    slow ramp at fs, -40 C, 1.1 V stopped at 0.39 ms with a time step too small
-    (run full-1225b), and ran through with it."""
+    """Gear integration for the laid-out kits. On the extracted SG13G2 netlist the
+    slow ramp stopped with a time step too small at fs, -40 C, 1.1 V under
+    trapezoidal integration (run full-1225b) and at sf, -40 C, 1.1 V under gear
+    (run full-1225c); gear with a longest step of 2 us ran all 51 points in
+    single-threaded ngspice, while gear with reltol 1e-4 or trtol 1 still
+    stopped at one point each."""
     if kit.name not in LAYOUT_KITS:
         return []
     return ["", "* gear integration carries the extracted netlist through the slow ramp", ".option method=gear"]
@@ -92,7 +97,7 @@ def deck(kit, params):
         f"below half its design current of {design:.6g} A\"",
         "else",
         "echo \"reference current in the operating point: $&iref_op A\"",
-        *ramp_run("slow", SLOW_RAMP, SLOW_STEP),
+        *ramp_run("slow", SLOW_RAMP, LAYOUT_SLOW_STEP if kit.name in LAYOUT_KITS else SLOW_STEP),
         f"alterparam tramp = {FAST_RAMP:g}",
         "reset",
         *ramp_run("fast", FAST_RAMP, FAST_STEP),

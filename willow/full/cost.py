@@ -33,10 +33,12 @@ def limit_text(spec):
 
 def row_cost(spec, schematic, extracted):
     """The extracted worst point, the schematic there, and the margin that the layout took."""
-    if not extracted:
-        raise FullError(f"row {spec['name']} has no value in the extracted run")
     if not schematic:
         raise FullError(f"row {spec['name']} has no value in the schematic run")
+    if not extracted:
+        # a row whose runs ended in an error has no value; it counts as missed
+        return RowCost(spec["name"], spec.get("unit", ""), limit_text(spec), None, [],
+                       worst(spec, schematic), None, False)
     value, point = worst(spec, extracted)
     there = sorted(schematic.get(point, []))
     if not there:
@@ -69,6 +71,11 @@ def table(kit, costs, schematic_name, extracted_name):
              "     - Schematic there", "     - Schematic, worst point", "     - Margin lost, share of the limit"]
     for row in costs:
         mark = "" if row.met else " (missed)"
+        if row.extracted is None:
+            lines += [f"   * - {row.name}", f"     - {row.unit}", f"     - {row.limit}",
+                      "     - no value: the extracted run ended in an error", "     - ",
+                      f"     - {number(row.schematic[0])} at {row.schematic[1]}", "     - "]
+            continue
         lines += [f"   * - {row.name}", f"     - {row.unit}", f"     - {row.limit}",
                   f"     - {number(row.extracted[0])} at {row.extracted[1]}{mark}",
                   f"     - {' / '.join(number(v) for v in row.schematic_there)}",

@@ -120,8 +120,6 @@ def read_values(path, corners, rows):
     for name in rows:
         mine = [entry for entry in entries if entry["row"] == name]
         judged = [entry for entry in mine if entry["netlist"] != "schematic"] or mine
-        if not judged:
-            raise FullError(f"{path} has no value of binding row {name}")
         found[name] = [Value(name, entry["where"], parse_where(entry["where"], corners), entry["value"])
                        for entry in judged]
     return found
@@ -158,6 +156,10 @@ def gaps(full_values, short_corners, short_rows, full_rows, near=NEAR_FRACTION):
             found.append((name, None, math.nan, "the short form has no such row"))
             continue
         values = full_values[name]
+        # a row whose runs all ended in an error leaves the full run without a worst point
+        if not values:
+            found.append((name, None, math.nan, "the full run has no value of the row"))
+            continue
         short = row_points(short_corners, short_rows[name])
         # where several points share the worst value, the short form needs one of them
         least = min(margin(spec, value.value) for value in values)

@@ -41,6 +41,10 @@ def row_table(kit, record, full_limits, values_path):
     lines = []
     for name, spec in rows.items():
         found = values[name]
+        if not found:
+            lines.append([name, limit_text(spec), "no value", spec.get("unit", ""),
+                          "every run of the row ended in an error", "0 of 0"])
+            continue
         worst = min(found, key=lambda value: (coverage.margin(spec, value.value), value.where))
         missed = sum(outside(spec, value.value) for value in found)
         lines.append([name, limit_text(spec), f"{worst.value:.4g}", spec.get("unit", ""), worst.where,
