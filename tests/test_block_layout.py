@@ -171,7 +171,8 @@ def test_picture_of_the_built_layout(built, tmp_path):
 
 @pytest.mark.parametrize("nets", [["xcore_fx", "xcore_fy", "VSS", "cn"], ["xcore_fy", "cn", "xcore_fx", "VSS"]])
 def test_apart_tracks_are_not_neighbours(nets):
-    order = layout.track_order(set(nets))
+    from willow.kits import get_kit
+    order = layout.track_order(get_kit(KIT), set(nets))
     assert order[0] == "VSS"
     assert abs(order.index("xcore_fx") - order.index("xcore_fy")) > 1
     assert sorted(order) == sorted(nets)
@@ -189,3 +190,5 @@ def test_via_array_cut_count_sets_its_width():
     assert all(box.height == 200 for box in boxes)
     pads = [rect for layer, rect in cell.shapes if layer == "m3"]
     assert [pad.width - box.width for pad, box in zip(pads, boxes)] == [190, 190, 190]
+    # the layout's straps and drops are as wide as those pads, and a track at least
+    assert [layout.strap_width(cell.kit, cuts) for cuts in (1, 2, 3)] == [400, 800, 1210]

@@ -10,7 +10,7 @@ from pathlib import Path
 from ..layout.geometry import Rect, bounding, centered
 from ..layout.rings import tap_ring
 from ..layout.runner import run_magic, MagicError
-from ..layout.tcl import MagicCell, um
+from ..layout.tcl import MagicCell, um, via_array_widths
 from .conveyor import BlockError, Conveyor
 
 TOP = "ccii_top"
@@ -184,9 +184,9 @@ class Channel:
 APART = ({"xcore_fx", "xcore_fy"}, {"xcore_xs", "xcore_ys"}, {"X", "Z"}, {"X", "Y"})
 
 
-def track_order(nets):
+def track_order(kit, nets):
     """Wide tracks first, then by name, with no pair of APART next to each other."""
-    order = sorted(nets, key=lambda n: (-width_of(n), n))
+    order = sorted(nets, key=lambda n: (-width_of(kit, n), n))
     for _ in range(len(order)):
         clash = next((k for k in range(len(order) - 1) if {order[k], order[k + 1]} in APART), None)
         if clash is None:
@@ -202,13 +202,14 @@ def cuts_of(net):
     return CUTS.get(net, 1)
 
 
-def width_of(net):
-    """Strap width of channel tracks and risers: the rails' own, else the via
-    array of the net's cuts and its pads, at least a track."""
-    if net in RAILS:
-        return RAILS[net]
-    cuts = cuts_of(net)
-    return max(400, 10 + cuts * 190 + (cuts - 1) * 220 + 190)
+def strap_width(kit, cuts):
+    """A metal3 strap or drop as wide as a line of metal2-metal3 cuts and its pads, at least a track."""
+    return max(kit.rules["track_width"], via_array_widths(kit, 2, cuts)[1])
+
+
+def width_of(kit, net):
+    """Strap width of channel tracks and risers: the rails' own, else that of the net's cuts."""
+    return RAILS[net] if net in RAILS else strap_width(kit, cuts_of(net))
 
 
 # ------------------------------------------------------------------------------
@@ -251,7 +252,7 @@ class TopLayout:
         self.risers = {}
         x = EDGE
         for net in sorted(multi, key=lambda n: (RISER_ORDER.index(n) if n in RISER_ORDER else len(RISER_ORDER), n)):
-            half = max(width_of(net), 400) // 2
+            half = width_of(self.kit, net) // 2
             x += half
             self.risers[net] = x
             x += half + DROP_PITCH - 400
@@ -372,8 +373,8 @@ class TopLayout:
             channel = Channel()
             channel.y0 = y
             y += ROW_MARGIN
-            for net in track_order(per_channel[index]):
-                w = width_of(net)
+            for net in track_order(self.kit, per_channel[index]):
+                w = width_of(self.kit, net)
                 channel.tracks[net] = Rect(0, y, 0, y + w)
                 y += w + 400
             y += ROW_MARGIN - 400
@@ -444,7 +445,7 @@ class TopLayout:
             if not riser:
                 continue
             x = self.risers[net]
-            half = max(width_of(net), 400) // 2
+            half = width_of(self.kit, net) // 2
             ys = [self.channels[i].tracks[net].cy for i in channels]
             if net in PINS:
                 edge = 0 if net == "VSS" else self.height
@@ -460,7 +461,7 @@ class TopLayout:
         self.label_nets()
 
     def drop_width(self, pin):
-        return max(400, 10 + pin.cuts * 190 + (pin.cuts - 1) * 220 + 190)
+        return strap_width(self.kit, pin.cuts)
 
     def drop_span(self, pin, x):
         track = self.channels[pin.channel].tracks[pin.net]

@@ -10,6 +10,15 @@ def um(nm):
     return f"{nm / 1000:.3f}um"
 
 
+def via_array_widths(kit, level, cuts):
+    """Widths of the cut box of a line of cuts of via LEVEL and of its wider metal pad."""
+    rules = kit.rules
+    size, space = rules[f"via{level}_size"], rules["via_cut_space"]
+    box = 10 + cuts * (size - 10) + (cuts - 1) * space
+    margin = max(rules[f"via{level}_m{level}_pad"], rules[f"via{level}_m{level + 1}_pad"]) - size
+    return box, box + 2 * (margin // 2)
+
+
 class MagicCell:
     """Collects Magic commands for one cell and writes them as Tcl."""
 
@@ -64,10 +73,8 @@ class MagicCell:
     def via_array(self, level, cx, cy, columns, rows=1):
         """columns x rows cuts of via LEVEL centred on (cx, cy), with their metal pads."""
         rules = self.kit.rules
-        size, space = rules[f"via{level}_size"], rules["via_cut_space"]
-        cut = size - 10
-        width = 10 + columns * cut + (columns - 1) * space
-        height = 10 + rows * cut + (rows - 1) * space
+        size = rules[f"via{level}_size"]
+        width, height = via_array_widths(self.kit, level, columns)[0], via_array_widths(self.kit, level, rows)[0]
         lower, upper = f"m{level}", f"m{level + 1}"
         margin_lower = (rules[f"via{level}_{lower}_pad"] - size) // 2
         margin_upper = (rules[f"via{level}_{upper}_pad"] - size) // 2

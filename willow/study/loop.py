@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ..blocks.conveyor import BlockError, Conveyor
 from ..corners import CornerError
-from ..decks.operating_point import OperatingPointError, load_values, nodeset_terms, own_nets
+from ..decks.operating_point import OperatingPointError, flat_name, load_values, nodeset_terms, own_nets
 from ..kits import KitError, get_kit
 from ..simulate import SimulationError, run_ngspice
 from .measure import MeasureError, read_columns
@@ -158,8 +158,7 @@ def nodesets(kit, text):
     nets = own_nets(text)
     shared = {}
     for name, value in nodes.items():
-        instance, _, rest = name.partition(".")
-        found = [candidate for candidate in (name, f"{instance}.{rest.replace('.', '_')}") if candidate in nets]
+        found = [candidate for candidate in (name, flat_name(name)) if candidate in nets]
         if found:
             shared[found[0]] = value
     return [f".nodeset {term}" for term in nodeset_terms(vdd, shared)], len(shared)
