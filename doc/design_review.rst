@@ -189,9 +189,9 @@ sign-off forms report.
 The SG13G2 conveyor and its reference are now laid out whole (Willow ccii_top layout report), and
 both SG13G2 conveyor configurations run every bench on the extracted netlist. The table below
 covers the findings that this work answers, with their numbers and severities as given in the
-Design review of the architecture. The runs named are short run short-1225b and full run
-full-1225b on the extracted netlist, full run full-1225s on the schematic of the same sizes, and
-study run study-1225b-sg13g2.
+Design review of the architecture. The runs named are short run short-1225d (CI at commit
+f3d9b82) and full run full-1225e on the extracted netlist, full run full-1225s on the schematic of
+the same sizes, and study run study-1225b-sg13g2.
 
 .. list-table:: Findings answered by the SG13G2 layout
    :header-rows: 1
@@ -221,7 +221,7 @@ study run study-1225b-sg13g2.
      - The nulling-resistor fault had no catching point in CI.
      - serious
      - The [[fault]] entries stand in both forms.
-     - Both SG13G2 configurations hold the layout fault rc_shorted_layout (LVS), and the short form runs its spec half (vx_vy_peaking at ff_cold, 1.155 dB against 0.804 dB) and the level-shifter fault (offset at ff_hot, -14.49 mV against -9.17 mV) on every landing. In the full form the two spec halves run with --release only, because signoff's clean run of a spec fault repeats the whole table on one core.
+     - Both SG13G2 configurations hold the layout fault rc_shorted_layout (LVS), and the short form runs its spec half (vx_vy_peaking at ff_cold, 1.133 dB against 0.788 dB) and the level-shifter fault (offset at ff_hot, -14.49 mV against -9.55 mV) on every landing. In the full form the two spec halves run with --release only, because signoff's clean run of a spec fault repeats the whole table on one core.
    * - 25
      - iz_ix_peaking no longer shows the unloaded loop.
      - serious

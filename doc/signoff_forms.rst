@@ -81,12 +81,57 @@ SG13G2, largest at -40 C, and the mean stays within 0.4 %. The row is missed
 at every point on both kits, because the X and Z output devices are not yet
 sized for it.
 
-3. Full runs full-1224f and full-1225a
-======================================
+3. Full runs
+============
 
-The last recorded full run is full-1225a, made on 2026-12-25 with ``make
-full FULL_RUN=full-1225a`` on the 8 cores of this machine, with nothing else
-running, from commit debe90f, after the benches were made cheaper
+The SG13G2 table has been judged on the extracted netlist of the ccii_top
+layout (Willow ccii_top layout report) since 2026-12-25. Three full runs of
+it were made with ``make full FULL=ccii_sg13g2``, each from a fresh clone in a
+bare environment (env -i) with single-threaded ngspice. Run full-1225c ended
+SIGNOFF FAIL: the slow start-up ramp stopped with a time step too small at
+sf, -40 C, 1.1 V, so neither start-up row had a value there. The start-up
+deck then took a longest step of 2 us on the slow ramp. Run full-1225d, on
+the inputs of commit f3d9b82, met both start-up rows at all 42 points, and
+ended SIGNOFF FAIL only because signoff/pending still held the two start-up
+rows that nothing failed under any more. Run full-1225e, from commit 230da3c
+with those rows removed and the same input digest as full-1225d, ended
+SIGNOFF OPEN on the three rows that signoff/pending lists with their
+extracted figures (vx_vy_bandwidth, iz_ix_peaking, iz_ix_gain_mismatch). Its
+records are in doc/full_runs, and those of run full-1225c in
+doc/full_runs/full-1225c. Outside the start-up rows every value of run
+full-1225e is within 0.08 % of run full-1225c. The two spec halves of the
+layout faults run in the full form with --release only (section 5); its
+LVS fault ran and passed in all three runs.
+
+.. list-table:: SG13G2 full runs on the extracted netlist
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall time (s)
+     - CPU time (s)
+     - Verdict
+   * - full-1225c
+     - 8
+     - 1,320
+     - 10,161
+     - SIGNOFF FAIL
+   * - full-1225d
+     - 6, while a CI run used the other 2
+     - 2,182
+     - 12,869
+     - SIGNOFF FAIL (pending rows no longer needed)
+   * - full-1225e
+     - 8, nothing else running
+     - 1,408
+     - 10,982
+     - SIGNOFF OPEN
+
+The full table on the extracted netlist stays within the 40 minutes per kit
+on 8 cores that architecture section 5.6 allows. Run full-1225a, made on
+2026-12-25 with ``make full FULL_RUN=full-1225a`` on the 8 cores of this
+machine, with nothing else running, from commit debe90f, after the benches
+were made cheaper
 (Willow conveyor sizing study, section 9). Its report is generated below from
 the records. Every row of both tables moved from run full-1224f by at most
 1 %, 0.05 dB of peaking or 0.5 mV of offset, but for the four headroom rows,
@@ -170,7 +215,14 @@ SG13G2 meets it at every point, with its worst at ff_highrc, 125 C, 1.32 V
 4. Short runs
 =============
 
-Both short configurations were run once with ``signoff run -j 2`` on
+Run short-1225d is the pair of short configurations that CI ran on a fresh
+clone of commit f3d9b82 on 2026-12-25, pinned to two cores while run
+full-1225d used the six others; from it on, the SG13G2 short form judges the
+extracted netlist and runs the three layout faults (drc, lvs and pex took
+52 s, spec 865 s and faults 307 s of its 1,173 s). Its values are in
+doc/full_runs/short-1225d, and at the points that run full-1225e shares with
+it they are within 0.034 % of the full figures. Both short configurations
+were run once with ``signoff run -j 2`` on
 2026-12-25 (run short-1225a), on the inputs of run full-1225a, each pinned
 with taskset to two cores of its own while nothing else ran, and before that
 on 2026-12-24 (run short-1224b), on the inputs of run full-1224f, each pinned
@@ -210,12 +262,26 @@ times and verdicts.
      - 160
      - 310
      - SIGNOFF OPEN
+   * - ccii_sky130_short
+     - short-1225d
+     - 17
+     - 197
+     - 385
+     - SIGNOFF OPEN
+   * - ccii_sg13g2_short
+     - short-1225d
+     - 16
+     - 1,173
+     - 2,112
+     - SIGNOFF OPEN
 
-Every figure of each short run at a point that its full run also holds
-equals the full figure (section 3), and since run full-1224f this includes
-the short offset points. The corners that the locked tables added for one row
-each gave the figures below in both short runs, which are the worst values of
-run full-1224a at the same points.
+Every figure of short runs short-1224b and short-1225a at a point that
+their full run also holds equals the full figure (section 3), and since run
+full-1224f this includes the short offset points; run short-1225d is within
+0.034 % of run full-1225e, as above, and equals run full-1225b on SKY130. The
+corners that the locked tables added for one row each gave the figures below
+in runs short-1224b and short-1225a, which are the worst values of run
+full-1224a at the same points.
 
 .. list-table:: Corners added for one row
    :header-rows: 1
