@@ -33,14 +33,18 @@ class EditedPair(DiffPair):
         return self.edit(super().roles())
 
 
-def strip_units():
-    """Pair units whose first dummy has its left strip on S instead of VDD."""
-    units = [Unit(gate="VDD", strips=("S", "VDD", "VDD"))]
+def abba_units(first, last):
+    """Pair units A B B A between two end units."""
+    units = [first]
     for role in "ABBA":
         drain = "D1" if role == "A" else "D2"
         units.append(Unit(gate="G1" if role == "A" else "G2", strips=("S", drain, "S")))
-    units.append(Unit(gate="VDD", strips=("VDD", "VDD", "VDD")))
-    return units
+    return units + [last]
+
+
+def strip_units():
+    """Pair units whose first dummy has its left strip on S instead of VDD."""
+    return abba_units(Unit(gate="VDD", strips=("S", "VDD", "VDD")), Unit(gate="VDD", strips=("VDD", "VDD", "VDD")))
 
 
 def build_primitive(primitive, root, probe_dir):
@@ -76,12 +80,7 @@ def split_pair(kit, name, units, root, probe_dir):
 
 def half_dummy_units():
     """Pair units whose end units each hold one dummy finger and one idle finger on S."""
-    units = [Unit(gate="VDD", strips=("VDD", "VDD", "S"))]
-    for role in "ABBA":
-        drain = "D1" if role == "A" else "D2"
-        units.append(Unit(gate="G1" if role == "A" else "G2", strips=("S", drain, "S")))
-    units.append(Unit(gate="VDD", strips=("S", "VDD", "VDD")))
-    return units
+    return abba_units(Unit(gate="VDD", strips=("VDD", "VDD", "S")), Unit(gate="VDD", strips=("S", "VDD", "VDD")))
 
 
 def half_dummies_only():
