@@ -313,6 +313,56 @@ and each is listed in signoff/pending under both configurations.
 5. Run times
 ============
 
+Since the SG13G2 short form judges the extracted netlist, two whole runs of
+.ci/run were made on 2026-12-25 on fresh clones with an empty HOME and a bare
+environment (env -i): one of commit 72ab0b8 pinned with taskset to two cores
+while nothing else ran, one of commit 74a2383, which differs from it only in
+a test helper, on all 8 cores of this machine. Both passed. The table gives
+each part's wall time in seconds.
+
+.. list-table:: CI runs at commits 72ab0b8 (2 cores) and 74a2383 (8 cores), s
+   :header-rows: 1
+
+   * - Part
+     - 2 cores
+     - 8 cores
+   * - unit tests (pytest-xdist, one process per core; 1,114 passed, 7 xfailed)
+     - 682
+     - 148
+   * - primitives_sky130
+     - 194
+     - 78
+   * - primitives_sg13g2
+     - 117
+     - 39
+   * - ccii_sky130_short (schematic)
+     - 172
+     - 53
+   * - ccii_sg13g2_short (extracted)
+     - 1,083
+     - 442
+   * - whole CI run
+     - 2,402
+     - 872
+
+The whole CI run took 40.0 minutes on 2 cores, within the 60 minutes of the
+specification. The SG13G2 short form takes 18.1 minutes of it, over the 12
+minutes per short configuration after extraction that architecture section
+5.6 budgets. Its DRC, LVS and extraction took 44 s, its spec 775 s and its
+three faults 307 s (signoff runs every row of the form once more on one core
+before the two spec faults, and then each patched copy). The spec's ngspice
+time, summed from its run folders with ``python3 -m willow.study.bench_cost
+--slowest``, was 371 s in the ccii bench (17 runs), 337 s in the start-up
+bench (16 runs, gear integration with a longest step of 2 us on the slow
+ramp), 287 s in the reference bench (7 runs of about 41 s), 275 s in the
+biquad (4 runs, 115 s at ss_cold) and 178 s in the offset bench (90 runs);
+on the schematic the same form took 160 s in all (run short-1225a). The
+extracted netlist, with its wiring resistors, is what costs the time. The
+unit tests take 682 s on 2 cores against 340 to 454 s before, because they
+now run the unloaded-loop check at nine crossings on both kits and on the
+extracted layout, and build and check ccii_top. The runs below are kept as
+they were measured.
+
 Two whole runs of .ci/run on a fresh clone of commit 900cf62, with an empty
 HOME and a bare environment (env -i), were made on 2026-12-25 after the
 benches were made cheaper: one pinned with taskset to two cores while nothing
