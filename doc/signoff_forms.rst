@@ -86,8 +86,10 @@ sized for it.
 
 The SG13G2 table has been judged on the extracted netlist of the ccii_top
 layout (Willow ccii_top layout report) since 2026-12-25. Three full runs of
-it were made with ``make full FULL=ccii_sg13g2``, each from a fresh clone in a
-bare environment (env -i) with single-threaded ngspice. Run full-1225c ended
+it were made with ``make full FULL=ccii_sg13g2``: run full-1225c in the
+working tree at commit 6a883d2 with uncommitted changes, as its record says,
+and runs full-1225d and full-1225e each from a fresh clone in a bare
+environment (env -i) with single-threaded ngspice. Run full-1225c ended
 SIGNOFF FAIL: the slow start-up ramp stopped with a time step too small at
 sf, -40 C, 1.1 V, so neither start-up row had a value there. The start-up
 deck then took a longest step of 2 us on the slow ramp. Run full-1225d, on
@@ -218,8 +220,10 @@ SG13G2 meets it at every point, with its worst at ff_highrc, 125 C, 1.32 V
 Run short-1225d is the pair of short configurations that CI ran on a fresh
 clone of commit f3d9b82 on 2026-12-25, pinned to two cores while run
 full-1225d used the six others; from it on, the SG13G2 short form judges the
-extracted netlist and runs the three layout faults (drc, lvs and pex took
-52 s, spec 865 s and faults 307 s of its 1,173 s). Its values are in
+extracted netlist and runs the three layout faults (signoff printed 52 s
+for drc, lvs and pex together, 865 s for spec and 307 s for faults; spec and
+faults alone add up to its 1,173 s of wall time, so the first three are not
+in addition to them). Its values are in
 doc/full_runs/short-1225d, and at the points that run full-1225e shares with
 it they are within 0.034 % of the full figures. Both short configurations
 were run once with ``signoff run -j 2`` on
@@ -348,20 +352,23 @@ each part's wall time in seconds.
 The whole CI run took 40.0 minutes on 2 cores, within the 60 minutes of the
 specification. The SG13G2 short form takes 18.1 minutes of it, over the 12
 minutes per short configuration after extraction that architecture section
-5.6 budgets. Its DRC, LVS and extraction took 44 s, its spec 775 s and its
-three faults 307 s (signoff runs every row of the form once more on one core
+5.6 budgets. Signoff printed 44 s for its DRC, LVS and extraction together,
+775 s for its spec and 307 s for its three faults, and the last two add up to
+its wall time (signoff runs every row of the form once more on one core
 before the two spec faults, and then each patched copy). The spec's ngspice
 time, summed from its run folders with ``python3 -m willow.study.bench_cost
 --slowest``, was 371 s in the ccii bench (17 runs), 337 s in the start-up
 bench (16 runs, gear integration with a longest step of 2 us on the slow
 ramp), 287 s in the reference bench (7 runs of about 41 s), 275 s in the
 biquad (4 runs, 115 s at ss_cold) and 178 s in the offset bench (90 runs);
-on the schematic the same form took 160 s in all (run short-1225a). The
-extracted netlist, with its wiring resistors, is what costs the time. The
-unit tests take 682 s on 2 cores against 340 to 454 s before, because they
-now run the unloaded-loop check at nine crossings on both kits and on the
-extracted layout, and build and check ccii_top. The runs below are kept as
-they were measured.
+on the schematic the same form took 160 s in all (run short-1225a), with
+the start-up deck's former 10 us longest step and trapezoidal integration,
+so the time goes to the extracted netlist and to the start-up deck's smaller
+steps; how much to each was not measured apart. The unit tests take 682 s on
+2 cores against 340 to 454 s before; since then they also run the
+unloaded-loop check at nine crossings on both kits and on the extracted
+layout, and build and check ccii_top, but their time was not measured test by
+test. The runs below are kept as they were measured.
 
 Two whole runs of .ci/run on a fresh clone of commit 900cf62, with an empty
 HOME and a bare environment (env -i), were made on 2026-12-25 after the

@@ -62,11 +62,19 @@ def test_sampled_row_compares_the_same_bound(tmp_path):
 
 
 def test_a_row_missing_from_a_run(tmp_path):
-    # a row whose extracted runs all ended in an error counts as missed; the schematic must have it
+    # a row with no value in the extracted run counts as missed; the schematic must have it
     row = costs(tmp_path, base_rows(), [row for row in base_rows() if row[0] != "rx"])["rx"]
     assert row.extracted is None and not row.met
     with pytest.raises(FullError, match="rx"):
         costs(tmp_path, [row for row in base_rows() if row[0] != "rx"], base_rows())
+
+
+def test_a_row_missing_from_the_extracted_run_is_written_as_missed(tmp_path):
+    found = costs(tmp_path, base_rows(), [row for row in base_rows() if row[0] != "rx"])
+    text = cost.table("sg13g2", list(found.values()), "s", "e")
+    row = text[text.index("   * - rx"):].split("   * - ")[1]
+    assert "no value in the extracted run" in row
+    assert "(missed)" not in row and "%" not in row
 
 
 def test_a_point_missing_from_the_schematic_fails(tmp_path):

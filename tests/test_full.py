@@ -243,7 +243,7 @@ def test_garbled_values_file_fails(tables, text, message):
 
 
 def test_a_row_without_values_is_a_gap(tables):
-    # a row whose runs all ended in an error has no line; the gap fails unless pending lists it
+    # a row with no value in the run has no line; the gap fails unless pending lists it
     (tables / "values.csv").write_text("row,where,value,unit,netlist\nbandwidth,tt temp=27 vdd=1.2,6,MHz,schematic\n")
     found = coverage.check_kit(tables / "full.toml", tables / "short.toml", tables / "values.csv")
     assert ("gain", None) in [(row, point) for row, point, _, _ in found]
@@ -589,6 +589,13 @@ def test_summary_names_the_worst_value_in_both_orders(tables, order):
     text = summary.row_table("sky130", {"run": "r"}, tables / "full.toml", values)
     where = INSIDE if order[0] < order[1] else OUTSIDE
     assert f"   * - bandwidth\n     - at least 5\n     - 6\n     - \n     - {where}\n     - 0 of 8\n" in text
+
+
+def test_summary_writes_a_row_without_values(tables):
+    rows = [row for row in values_with({}) if row[0] != "gain"]
+    text = summary.row_table("sky130", {"run": "r"}, tables / "full.toml", write_values(tables / "values.csv", rows))
+    assert "   * - gain\n     - 0.97 to 1.03\n     - no value\n     - \n     - the run holds no value of the row\n" \
+        "     - 0 of 0\n" in text
 
 
 @pytest.mark.parametrize("text, message", [("{", "not readable JSON"), ('{"run": "r"}', "has no digest")])

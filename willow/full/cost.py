@@ -36,7 +36,8 @@ def row_cost(spec, schematic, extracted):
     if not schematic:
         raise FullError(f"row {spec['name']} has no value in the schematic run")
     if not extracted:
-        # a row whose runs ended in an error has no value; it counts as missed
+        # a row with no value in the extracted run (its runs ended in an error, or
+        # gave no figure) counts as missed
         return RowCost(spec["name"], spec.get("unit", ""), limit_text(spec), None, [],
                        worst(spec, schematic), None, False)
     value, point = worst(spec, extracted)
@@ -73,7 +74,7 @@ def table(kit, costs, schematic_name, extracted_name):
         mark = "" if row.met else " (missed)"
         if row.extracted is None:
             lines += [f"   * - {row.name}", f"     - {row.unit}", f"     - {row.limit}",
-                      "     - no value: the extracted run ended in an error", "     - ",
+                      "     - no value in the extracted run", "     - ",
                       f"     - {number(row.schematic[0])} at {row.schematic[1]}", "     - "]
             continue
         lines += [f"   * - {row.name}", f"     - {row.unit}", f"     - {row.limit}",

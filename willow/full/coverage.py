@@ -156,7 +156,8 @@ def gaps(full_values, short_corners, short_rows, full_rows, near=NEAR_FRACTION):
             found.append((name, None, math.nan, "the short form has no such row"))
             continue
         values = full_values[name]
-        # a row whose runs all ended in an error leaves the full run without a worst point
+        # a row with no value in the full run (its runs ended in an error, or gave
+        # no figure) has no worst point
         if not values:
             found.append((name, None, math.nan, "the full run has no value of the row"))
             continue

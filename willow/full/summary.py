@@ -43,7 +43,7 @@ def row_table(kit, record, full_limits, values_path):
         found = values[name]
         if not found:
             lines.append([name, limit_text(spec), "no value", spec.get("unit", ""),
-                          "every run of the row ended in an error", "0 of 0"])
+                          "the run holds no value of the row", "0 of 0"])
             continue
         worst = min(found, key=lambda value: (coverage.margin(spec, value.value), value.where))
         missed = sum(outside(spec, value.value) for value in found)
