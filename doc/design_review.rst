@@ -226,7 +226,7 @@ the same sizes, and study run study-1225b-sg13g2.
      - iz_ix_peaking no longer shows the unloaded loop.
      - serious
      - An own check holds the unloaded loop's phase margin to 52 degrees at every point.
-     - ``python3 -m willow.study.loop`` with tests/test_loop.py, compared with a hand model at tt. On SG13G2 it keeps 57 to 63 degrees on the schematic and 45 to 51 degrees on the extracted layout, whose test is a listed miss; the SKY130 schematic keeps 42.5 to 73 degrees, also a listed miss.
+     - ``python3 -m willow.study.loop`` with tests/test_loop.py, compared with a hand model at tt. In run loop-1225a (doc/loop_runs/loop-1225a) SG13G2 keeps 57.2 to 63.0 degrees on the schematic and 46.0 to 51.7 degrees on the extracted layout, whose test is a listed miss; the SKY130 schematic keeps 42.5 to 73.0 degrees, also a listed miss.
    * - 28
      - The Iz/Ix gain has about 1.8 % sigma from X-to-Z mismatch.
      - serious
